@@ -27,15 +27,39 @@ signoff: netlists
 clean:
 	rm -rf build
 
-# block and whole-IP checks outside signoff, at the corner each deck names
+# block and whole-IP checks outside signoff, at the corner that CORNER names
+# corner: process, vdd, temperature, passives
+CORNER ?= tt
+tt = tt 1.8 27 nom
+ss_cold = ss 1.62 -40 high
+ss_hot = ss 1.62 85 high
+ff_cold = ff 1.98 -40 low
+ss_cold_vmax = ss 1.98 -40 high
+ff_hot_vmin = ff 1.62 85 low
+ss_cold_passives_low = ss 1.62 -40 low
+ff_cold_passives_high = ff 1.98 -40 high
+corner = $(or $($(CORNER)),$(error unknown corner $(CORNER)))
+CORNER_DIR = build/cells/$(CORNER)
+COMBINED = $(PDK_ROOT)/sky130A/libs.tech/combined
+
 CHECKS = switches_ron boot_switch_stress ota_loop ota_step ota_noise bias_startup cmfb_tran
-.PHONY: checks switches cmrecovery
+.PHONY: checks switches cmrecovery corner
 
-switches: netlists
-	cd benches/cells && ngspice -b switches_ron.sp 2>&1 | grep -v '^$$'
+corner:
+	@mkdir -p $(CORNER_DIR)
+	@cp benches/cells/.spiceinit $(CORNER_DIR)/
+	@printf '%s\n' '* $(CORNER)' \
+	  '.lib $(COMBINED)/sky130.lib.spice $(word 1,$(corner))' \
+	  '.include $(COMBINED)/continuous/parameters_res_$(word 4,$(corner)).spice' \
+	  '.include $(COMBINED)/continuous/parameters_cap_$(word 4,$(corner)).spice' \
+	  '.temp $(word 3,$(corner))' \
+	  '.param vsup=$(word 2,$(corner)) vdd=$(word 2,$(corner))' > $(CORNER_DIR)/corner.inc
 
-cmrecovery: netlists
-	cd benches/checks && ngspice -b cm_recovery.sp 2>&1 | grep -E 'output common|rror'
+switches: netlists corner
+	cd $(CORNER_DIR) && ngspice -b $(CURDIR)/benches/cells/switches_ron.sp 2>&1 | grep -v '^$$'
 
-checks: netlists
-	for deck in $(CHECKS); do echo "== $$deck"; (cd benches/cells && ngspice -b $$deck.sp 2>&1 | grep -v '^$$' | tail -n 25); done
+cmrecovery: netlists corner
+	cd $(CORNER_DIR) && ngspice -b $(CURDIR)/benches/checks/cm_recovery.sp 2>&1 | grep -E 'output common|rror'
+
+checks: netlists corner
+	for deck in $(CHECKS); do echo "== $$deck at $(CORNER)"; (cd $(CORNER_DIR) && ngspice -b $(CURDIR)/benches/cells/$$deck.sp 2>&1 | grep -v '^$$' | tail -n 25); done

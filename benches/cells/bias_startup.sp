@@ -1,7 +1,5 @@
 * bias start-up from a vdd ramp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsup=1.8
+.include corner.inc
 
 .include ../../build/xschem/bias.spice
 

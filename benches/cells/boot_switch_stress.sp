@@ -1,10 +1,7 @@
-* bootstrap stress at ff_cold: every capacitor from 0 V, 10 periods, inputs at both ends of the range
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
-.temp -40
+* bootstrap stress: every capacitor from 0 V, 10 periods, inputs at both ends of the range
+.include corner.inc
 .options method=gear reltol=1e-4
-.param vsup=1.98 vcm=0.9
+.param vcm=0.9
 
 .include ../../build/xschem/boot_switch.spice
 .include ../../build/xschem/flip_switches.spice

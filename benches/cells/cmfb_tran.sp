@@ -1,7 +1,6 @@
 * ota with switched-capacitor cmfb, output common-mode recovery
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsup=1.8 vcm=0.9
+.include corner.inc
+.param vcm=0.9
 
 .include ../../build/xschem/ota.spice
 .include ../../build/xschem/bias.spice

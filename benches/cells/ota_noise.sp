@@ -1,6 +1,6 @@
 * ota hold noise, flip switches as noiseless resistors
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vsup=1.8 vcm=0.9
+.include corner.inc
+.param vcm=0.9
 
 .include ../../build/xschem/ota.spice
 .include ../../build/xschem/bias.spice

@@ -1,7 +1,6 @@
 * ota hold step, 0.6 v differential
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsup=1.8 vcm=0.9 step=0.3
+.include corner.inc
+.param vcm=0.9 step=0.3
 
 .include ../../build/xschem/ota.spice
 .include ../../build/xschem/bias.spice

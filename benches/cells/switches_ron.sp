@@ -1,10 +1,7 @@
-* switch on-resistance at ss_cold, 10 mV across each switch
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.temp -40
+* switch on-resistance, 10 mV across each switch
+.include corner.inc
 .options method=gear reltol=1e-4
-.param vsup=1.62 vcm=0.9 ripple=0.05
+.param vcm=0.9 ripple=0.05
 
 .include ../../build/xschem/boot_switch.spice
 .include ../../build/xschem/flip_switches.spice

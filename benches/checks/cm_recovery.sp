@@ -1,7 +1,5 @@
 * output common-mode recovery of the whole IP from a 50 mV offset and from both rails
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
+.include corner.inc
 .options method=gear reltol=1e-4
 
 .include ../../build/xschem/boot_switch.spice
