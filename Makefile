@@ -19,6 +19,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 build/xschem/flip_switches.spice: xschem/boot_switch.sch xschem/gate_booster.sch
 
 test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
