@@ -64,3 +64,10 @@ cmrecovery: netlists corner
 
 checks: netlists corner
 	for deck in $(CHECKS); do echo "== $$deck at $(CORNER)"; (cd $(CORNER_DIR) && ngspice -b $(CURDIR)/benches/cells/$$deck.sp 2>&1 | grep -v '^$$' | tail -n 25); done
+
+# each block's shortest testbench at the crossings of the specification's ranges
+CROSSINGS = ss_cold_vmax ff_hot_vmin ss_cold_passives_low ff_cold_passives_high
+.PHONY: crossings
+
+crossings: netlists
+	for corner in $(CROSSINGS); do $(MAKE) --no-print-directory checks CORNER=$$corner > build/crossings_$$corner.log 2>&1; done
