@@ -63,3 +63,19 @@ cmrecovery: netlists corner
 
 checks: netlists corner
 	for deck in $(CHECKS); do echo "== $$deck at $(CORNER)"; (cd $(CORNER_DIR) && ngspice -b $(CURDIR)/benches/cells/$$deck.sp 2>&1 | grep -v '^$$' | tail -n 25); done
+
+# drawn core: layout from its script, and the netlist it is matched against
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+
+layout: build/layout/sh_core.gds build/lvs/sh_core.spice
+
+build/layout/sh_core.gds: layout/sh_core.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sh_core.tcl < /dev/null > build/magic.log 2>&1 || (tail -n 20 build/magic.log; exit 1)
+	@test -s $@
+
+# extraction replaces the estimated wire loads, so LVS sees the leaves without them
+build/lvs/sh_core.spice: spice/sh_core.spice build/xschem/boot_switch.spice build/xschem/sample_caps.spice
+	@mkdir -p build/lvs
+	cat build/xschem/boot_switch.spice build/xschem/sample_caps.spice spice/sh_core.spice | grep -v '^cwire_' > $@
