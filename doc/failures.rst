@@ -111,3 +111,8 @@ Start-up pull-up outside the model's range
 ------------------------------------------
 
 The bias start-up pull-up at 0.42/20 made the BSIM4 card fail its parameter check at ss and 85 C (Pclm negative), so every ss_hot deck aborted. At 0.5/20 the check passes and the pull-up still draws 0.375 µA.
+
+Design rule errors in the first drawing of the core
+---------------------------------------------------
+
+The first drawing of sh_core from ``layout/sh_core.tcl`` failed DRC in three places. The unused upper gate contacts left metal1 pieces under the minimum area, so each now carries a metal1 patch. The metal2 pads of two vias on the same net stood 0.1 µm apart at the columns where the two routing channels join, so the columns were moved out to 1.2 µm. The vss bus passed 1.30 µm from the doubler capacitors C1 and C2, under the 1.34 µm that metal3 must keep from a MIM (capm.11), so both bootstrap cells were lifted by 0.5 µm. Magic also took the script's helper procedures named ``snap``, ``wire`` and ``route`` for its own commands, and reused stale subcells from an earlier build, so the helpers were renamed and ``make layout`` empties ``build/layout`` first.
