@@ -1,4 +1,4 @@
-klaxon-hold hold loop: Tian probes at the summing nodes and at the CMFB node
+klaxon-hold hold loop: Tian probes at the summing nodes and at the OTA outputs
 
 .include ../spice/klaxon_hold.spice
 .include phases.inc
@@ -12,35 +12,39 @@ vinn vinns 0 0.9
 rinp vinps vinp 100
 rinn vinns vinn 100
 
-* klaxon_hold written out, with the loop broken at the OTA inputs and at its cmfb pin
+* klaxon_hold written out, with the loop broken at the OTA inputs and at the OTA outputs
 xcore vdd 0 vinp vinn p1 p1b topp topn botp botn sh_core
-xflip vdd 0 p2 p2b p1e p1eb vcm voutp voutn botp botn topp topn flip_switches
-xota vdd 0 otainp otainn voutp voutn otacmfb nbias p1e ota
+xflip vdd 0 p2 p2b p1e p1eb vcm voutp voutn botp botn topp topn vr vrb flip_switches
+xota vdd 0 otainp otainn otaoutp otaoutn cmfb nbias p1e ncas pcas ota
 xcmfb vdd 0 p1e p1eb p2 p2b vcm vbcm voutp voutn cmfb cmfb
-xbias vdd 0 nbias vbcm bias
+xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
 xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
+* differential probe at the summing nodes
 vprobep otainn topp dc 0 ac {dm_v}
 vproben otainp topn dc 0 ac {-dm_v}
 iprobep 0 otainn dc 0 ac {dm_i}
 iproben 0 otainp dc 0 ac {-dm_i}
-vprobec otacmfb cmfb dc 0 ac {cm_v}
-iprobec 0 otacmfb dc 0 ac {cm_i}
 
-* bench-only paths that act below 100 Hz and stand for the charge the hold keeps: each summing node
-* follows its output as its sampling capacitor would, and the CMFB node is tied stiffly, through a
-* 0.2 mHz filter, to the output common mode of the transient, as the switched-capacitor CMFB holds it, so the DC operating point is the hold state of the transient
-.param topp_dc=0.9 topn_dc=0.9 outp_dc=0.9 outn_dc=0.9 cmfb_dc=0.75 gatep_dc=2.4 gaten_dc=2.4
-btopp_dc ntopp 0 v = {topp_dc} + v(voutp) - {outp_dc}
-btopn_dc ntopn 0 v = {topn_dc} + v(voutn) - {outn_dc}
+* common-mode probe at the OTA outputs, which both the CMFB loop and the loop through Cs pass
+vprobecp voutp otaoutp dc 0 ac {cm_v}
+vprobecn voutn otaoutn dc 0 ac {cm_v}
+iprobecp 0 voutp dc 0 ac {cm_i}
+iprobecn 0 voutn dc 0 ac {cm_i}
+
+* bench-only paths that act below 100 Hz and stand for the charge the hold keeps. Each summing node
+* carries vr less its input on top of its output, plus the switch charge that the transient shows,
+* and the CMFB node is tied through a 0.2 mHz filter to the output common mode of the transient.
+.param chargep=0 chargen=0 outp_dc=0.9 outn_dc=0.9 cmfb_dc=0.75 gatep_dc=2.4 gaten_dc=2.4
+btopp_dc ntopp 0 v = v(vr) - v(vinp) + v(voutp) + {chargep}
+btopn_dc ntopn 0 v = v(vr) - v(vinn) + v(voutn) + {chargen}
 bcmfb_sense ncmfb_sense 0 v = {cmfb_dc} + 50 * (v(voutp) + v(voutn) - {outp_dc} - {outn_dc})
 rcmfb_sense ncmfb_sense ncmfb_slow 1g noisy=0
 ccmfb_slow ncmfb_slow 0 1u
 bcmfb_dc ncmfb 0 v = v(ncmfb_slow)
 * the flip switches' gates are held at their transient level through 100 kohm, since 1 gohm loses
-* to the precharge path through M3 and M8 at DC; a switch at zero Vds has no gm, so its gate level
-* does not enter the loop
+* to the precharge path through M3 and M8 at DC
 vgatep_dc ngatep 0 {gatep_dc}
 vgaten_dc ngaten 0 {gaten_dc}
 rtopp_dc ntopp topp 1g noisy=0
@@ -49,13 +53,29 @@ rcmfb_dc ncmfb cmfb 100g noisy=0
 rgatep_dc ngatep xflip.xflipp.gate 100k noisy=0
 rgaten_dc ngaten xflip.xflipn.gate 100k noisy=0
 
+* open-loop copy of the OTA on the same bias, inputs at vr plus span, outputs held at vcm below 1 mHz
+.param span=0 dm_a=0 cm_a=0
+xspan vdd 0 spanp spann spanoutp spanoutn spancmfb nbias 0 ncas pcas ota
+xspanloadp spanoutp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xspanloadn spanoutn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+bspan_diff nspan_diff 0 v = v(spanoutp) - v(spanoutn)
+rspan_diff nspan_diff nspan_dslow 1g noisy=0
+cspan_diff nspan_dslow 0 1u
+vspan_ac nspan_ac 0 dc 0 ac 1
+bspanp spanp 0 v = v(vr) + {span} + ({cm_a} + {dm_a} / 2) * v(nspan_ac) - 0.5 * v(nspan_dslow)
+bspann spann 0 v = v(vr) + {span} + ({cm_a} - {dm_a} / 2) * v(nspan_ac) + 0.5 * v(nspan_dslow)
+bspan_cm nspan_cm 0 v = 0.8 + 50 * (v(spanoutp) + v(spanoutn) - 2 * v(vcm))
+rspan_cm nspan_cm nspan_cslow 1g noisy=0
+cspan_cm nspan_cslow 0 1u
+bspan_cmfb spancmfb 0 v = v(nspan_cslow)
+
 .control
 * hold state of the transient at 195 ns, midscale input
 tran 0.5n 2u 0 1n
 meas tran v_topp find v(topp) at=1995n
-set v_topp = "$&v_topp"
 meas tran v_topn find v(topn) at=1995n
-set v_topn = "$&v_topn"
+meas tran v_vr find v(vr) at=1995n
+set v_vr = "$&v_vr"
 meas tran v_cmfb find v(cmfb) at=1995n
 set v_cmfb = "$&v_cmfb"
 meas tran v_gatep find v(xflip.xflipp.gate) at=1995n
@@ -70,8 +90,16 @@ meas tran v_x1n find v(xota.x1n) at=1995n
 set v_x1n = "$&v_x1n"
 meas tran v_x1p find v(xota.x1p) at=1995n
 set v_x1p = "$&v_x1p"
-alterparam topp_dc = $v_topp
-alterparam topn_dc = $v_topn
+meas tran v_inp find v(vinp) at=1995n
+meas tran v_inn find v(vinn) at=1995n
+let charge_p = v_topp - v_outp - v_vr + v_inp
+let charge_n = v_topn - v_outn - v_vr + v_inn
+set v_topp = "$&v_topp"
+set v_topn = "$&v_topn"
+set charge_p = "$&charge_p"
+set charge_n = "$&charge_n"
+alterparam chargep = $charge_p
+alterparam chargen = $charge_n
 alterparam cmfb_dc = $v_cmfb
 alterparam outp_dc = $v_outp
 alterparam outn_dc = $v_outn
@@ -84,6 +112,18 @@ reset
 op
 let drift = abs(v(voutp) - $v_outp)
 let next = abs(v(voutn) - $v_outn)
+if next > drift
+  let drift = next
+end
+let next = abs(v(topp) - $v_topp)
+if next > drift
+  let drift = next
+end
+let next = abs(v(topn) - $v_topn)
+if next > drift
+  let drift = next
+end
+let next = abs(v(vr) - $v_vr)
 if next > drift
   let drift = next
 end
@@ -104,67 +144,103 @@ print op_drift_mv
 if drift > 20m
   echo "Error: the hold operating point is $&op_drift_mv mV away from the transient at 195 ns"
 end
+let vr_v = v(vr)
+let summing_cm_v = (v(topp) + v(topn)) / 2
+print vr_v summing_cm_v
+
+* open-loop gain and inner common-mode gain at both ends of the summing-node span
+alterparam span = -0.09
+alterparam dm_a = 1
+alterparam cm_a = 0
+reset
+ac lin 1 1k 1k
+let value = db(v(spanoutp) - v(spanoutn))
+set aol_low = "$&value"
+alterparam dm_a = 0
+alterparam cm_a = 1
+reset
+ac lin 1 1k 1k
+let value = abs((v(spanoutp) + v(spanoutn)) / 2)
+set cm_gain_low = "$&value"
+alterparam span = 0.09
+alterparam dm_a = 1
+alterparam cm_a = 0
+reset
+ac lin 1 1k 1k
+let value = db(v(spanoutp) - v(spanoutn))
+set aol_high = "$&value"
+alterparam dm_a = 0
+alterparam cm_a = 1
+reset
+ac lin 1 1k 1k
+let value = abs((v(spanoutp) + v(spanoutn)) / 2)
+set cm_gain_high = "$&value"
+alterparam span = 0
+alterparam cm_a = 0
 
 * differential loop
 alterparam dm_v = 1
 reset
 ac dec 20 1k 2g
 let tv_dm = -(v(topp) - v(topn)) / (v(otainn) - v(otainp))
+set dm_plot = $curplot
 alterparam dm_v = 0
 alterparam dm_i = 1
 reset
 ac dec 20 1k 2g
 let fb_dm = i(vprobep) - i(vproben)
 let ti_dm = fb_dm / (2 - fb_dm)
-let tv_dm = ac1.tv_dm
+let tv_dm = {$dm_plot}.tv_dm
 let loop_dm = (tv_dm * ti_dm - 1) / (tv_dm + ti_dm + 2)
-let mag_dm = abs(loop_dm)
-let phase_dm = 180 / pi * cph(loop_dm)
-let dc_dm = real(loop_dm[0])
-let gain_dm_db = 20 * log10(mag_dm[0])
-print gain_dm_db
-* a phase margin is printed only for a loop that is negative with gain above one at 1 kHz
-meas ac fu_dm when mag_dm=1 fall=1
-meas ac phase_u_dm find phase_dm at=fu_dm
-let fu_dm_mhz = fu_dm / 1e6
-print fu_dm_mhz
-if dc_dm < 1
-  echo "the differential loop is not negative with gain above one at 1 kHz, so pm_deg is not printed"
-else
-  let pm_deg = 180 + phase_u_dm
-  print pm_deg
-end
+set dm_plot = $curplot
 
-* common-mode loop
+* common-mode loop, both loops broken at the outputs
 alterparam dm_i = 0
 alterparam cm_v = 1
 reset
 ac dec 20 1k 2g
-let tv_cm = -v(cmfb) / v(otacmfb)
+let tv_cm = -(v(otaoutp) + v(otaoutn)) / (v(voutp) + v(voutn))
+let beta_cm = abs((v(topp) + v(topn)) / (v(voutp) + v(voutn)))
+let beta = beta_cm[0]
+set cm_plot = $curplot
 alterparam cm_v = 0
 alterparam cm_i = 1
 reset
 ac dec 20 1k 2g
-let fb_cm = i(vprobec)
+let fb_cm = (i(vprobecp) + i(vprobecn)) / 2
 let ti_cm = fb_cm / (1 - fb_cm)
-let tv_cm = ac3.tv_cm
+let tv_cm = {$cm_plot}.tv_cm
 let loop_cm = (tv_cm * ti_cm - 1) / (tv_cm + ti_cm + 2)
+let loop_dm = {$dm_plot}.loop_dm
+let beta = {$cm_plot}.beta
+
+* inner loop: the OTA's common-mode gain times the feedback factor of Cs
+let cm_inner_low = $cm_gain_low * beta
+let cm_inner_high = $cm_gain_high * beta
+let aol_low_db = $aol_low
+let aol_high_db = $aol_high
+print beta cm_inner_low cm_inner_high aol_low_db aol_high_db
+
+* margins read here for design work only
+let mag_dm = abs(loop_dm)
+let phase_dm = 180 / pi * cph(loop_dm)
+meas ac fu_dm when mag_dm=1 fall=1
+meas ac phase_u_dm find phase_dm at=fu_dm
+let fu_dm_mhz = fu_dm / 1e6
+let pm_check_deg = 180 + phase_u_dm
+let dc_dm = real(loop_dm[0])
 let mag_cm = abs(loop_cm)
 let phase_cm = 180 / pi * cph(loop_cm)
-let dc_cm = real(loop_cm[0])
-let gain_cm_db = 20 * log10(mag_cm[0])
-print gain_cm_db
 meas ac fu_cm when mag_cm=1 fall=1
 meas ac phase_u_cm find phase_cm at=fu_cm
 let fu_cm_mhz = fu_cm / 1e6
-let phase_1k_cm_deg = phase_cm[0]
-print fu_cm_mhz phase_1k_cm_deg
-if dc_cm < 1
-  echo "the common-mode loop is not negative with gain above one at 1 kHz, so cm_pm_deg is not printed"
-else
-  let cm_pm_deg = 180 + phase_u_cm
-  print cm_pm_deg
-end
+let cm_pm_check_deg = 180 + phase_u_cm
+let dc_cm = real(loop_cm[0])
+print dc_dm fu_dm_mhz pm_check_deg dc_cm fu_cm_mhz cm_pm_check_deg
+
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_dm loop_cm
 .endc
 
 .end

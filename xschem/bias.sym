@@ -9,9 +9,9 @@ S {}
 E {}
 
 L 4 -80 -20 80 -20 {}
-L 4 -80 80 80 80 {}
-L 4 -80 -20 -80 80 {}
-L 4 80 -20 80 80 {}
+L 4 -80 160 80 160 {}
+L 4 -80 -20 -80 160 {}
+L 4 80 -20 80 160 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 7 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -24,5 +24,17 @@ T {nbias} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=vbcm dir=inout}
 L 7 -100 60 -80 60 {}
 T {vbcm} -75 54 0 0 0.2 0.2 {}
-T {@symname} -60 85 0 0 0.3 0.3 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=ncas dir=inout}
+L 7 -100 80 -80 80 {}
+T {ncas} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=pcas dir=inout}
+L 7 -100 100 -80 100 {}
+T {pcas} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vr dir=inout}
+L 7 -100 120 -80 120 {}
+T {vr} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vrb dir=inout}
+L 7 -100 140 -80 140 {}
+T {vrb} -75 134 0 0 0.2 0.2 {}
+T {@symname} -60 165 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.3 0.3 {}

@@ -17,6 +17,8 @@ C {devices/iopin.sym} -600 -220 0 0 {name=p10 lab=botp}
 C {devices/iopin.sym} -600 -200 0 0 {name=p11 lab=botn}
 C {devices/iopin.sym} -600 -180 0 0 {name=p12 lab=topp}
 C {devices/iopin.sym} -600 -160 0 0 {name=p13 lab=topn}
+C {devices/ipin.sym} -600 -140 0 0 {name=p14 lab=vr}
+C {devices/ipin.sym} -600 -120 0 0 {name=p15 lab=vrb}
 T {flip switches on p2, in on the OTA side} -200 -480 0 0 0.3 0.3 {}
 C {boot_switch.sym} 0 -340 0 0 {name=xflipp}
 N -100 -390 -130 -390 {lab=vdd}
@@ -44,7 +46,7 @@ N -100 -130 -130 -130 {lab=outn}
 C {devices/lab_pin.sym} -130 -130 0 0 {name=l24 sig_type=std_logic lab=outn}
 N -100 -110 -130 -110 {lab=botn}
 C {devices/lab_pin.sym} -130 -110 0 0 {name=l25 sig_type=std_logic lab=botn}
-T {reset switches on p1e, gates boosted on vcm} -200 -60 0 0 0.3 0.3 {}
+T {summing-node resets on p1e, gates boosted on the copy of vr} -200 -60 0 0 0.3 0.3 {}
 C {gate_booster.sym} 0 60 0 0 {name=xreset}
 N -100 10 -130 10 {lab=vdd}
 C {devices/lab_pin.sym} -130 10 0 0 {name=l26 sig_type=std_logic lab=vdd}
@@ -54,8 +56,8 @@ N -100 50 -130 50 {lab=p1e}
 C {devices/lab_pin.sym} -130 50 0 0 {name=l28 sig_type=std_logic lab=p1e}
 N -100 70 -130 70 {lab=p1eb}
 C {devices/lab_pin.sym} -130 70 0 0 {name=l29 sig_type=std_logic lab=p1eb}
-N -100 90 -130 90 {lab=vcm}
-C {devices/lab_pin.sym} -130 90 0 0 {name=l30 sig_type=std_logic lab=vcm}
+N -100 90 -130 90 {lab=vrb}
+C {devices/lab_pin.sym} -130 90 0 0 {name=l30 sig_type=std_logic lab=vrb}
 N -100 110 -130 110 {lab=reset_gate}
 C {devices/lab_pin.sym} -130 110 0 0 {name=l31 sig_type=std_logic lab=reset_gate}
 C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=Mtopp
@@ -69,13 +71,13 @@ spiceprefix=X
 }
 N 420 30 420 10 {lab=topp}
 C {devices/lab_pin.sym} 420 10 0 1 {name=l32 sig_type=std_logic lab=topp}
-N 420 90 420 110 {lab=vcm}
-C {devices/lab_pin.sym} 420 110 0 1 {name=l33 sig_type=std_logic lab=vcm}
+N 420 90 420 110 {lab=vr}
+C {devices/lab_pin.sym} 420 110 0 1 {name=l33 sig_type=std_logic lab=vr}
 N 380 60 360 60 {lab=reset_gate}
 C {devices/lab_pin.sym} 360 60 0 0 {name=l34 sig_type=std_logic lab=reset_gate}
 N 420 60 440 60 {lab=vss}
 C {devices/lab_pin.sym} 440 60 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {130 ohm at vcm, ss_cold} 360 122 0 0 0.2 0.2 {}
+T {at vr, under 200 ohm at ss_cold} 360 122 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 60 0 0 {name=Mtopn
 L=0.15
 W=10
@@ -87,8 +89,8 @@ spiceprefix=X
 }
 N 770 30 770 10 {lab=topn}
 C {devices/lab_pin.sym} 770 10 0 1 {name=l36 sig_type=std_logic lab=topn}
-N 770 90 770 110 {lab=vcm}
-C {devices/lab_pin.sym} 770 110 0 1 {name=l37 sig_type=std_logic lab=vcm}
+N 770 90 770 110 {lab=vr}
+C {devices/lab_pin.sym} 770 110 0 1 {name=l37 sig_type=std_logic lab=vr}
 N 730 60 710 60 {lab=reset_gate}
 C {devices/lab_pin.sym} 710 60 0 0 {name=l38 sig_type=std_logic lab=reset_gate}
 N 770 60 790 60 {lab=vss}
@@ -106,8 +108,22 @@ N 1120 30 1120 10 {lab=outp}
 C {devices/lab_pin.sym} 1120 10 0 1 {name=l40 sig_type=std_logic lab=outp}
 N 1120 90 1120 110 {lab=outn}
 C {devices/lab_pin.sym} 1120 110 0 1 {name=l41 sig_type=std_logic lab=outn}
-N 1080 60 1060 60 {lab=reset_gate}
-C {devices/lab_pin.sym} 1060 60 0 0 {name=l42 sig_type=std_logic lab=reset_gate}
+N 1080 60 1060 60 {lab=short_gate}
+C {devices/lab_pin.sym} 1060 60 0 0 {name=l42 sig_type=std_logic lab=short_gate}
 N 1120 60 1140 60 {lab=vss}
 C {devices/lab_pin.sym} 1140 60 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {output short} 1060 122 0 0 0.2 0.2 {}
+T {output short on p1e, gate boosted on vcm} -200 240 0 0 0.3 0.3 {}
+C {gate_booster.sym} 0 360 0 0 {name=xshort}
+N -100 310 -130 310 {lab=vdd}
+C {devices/lab_pin.sym} -130 310 0 0 {name=l44 sig_type=std_logic lab=vdd}
+N -100 330 -130 330 {lab=vss}
+C {devices/lab_pin.sym} -130 330 0 0 {name=l45 sig_type=std_logic lab=vss}
+N -100 350 -130 350 {lab=p1e}
+C {devices/lab_pin.sym} -130 350 0 0 {name=l46 sig_type=std_logic lab=p1e}
+N -100 370 -130 370 {lab=p1eb}
+C {devices/lab_pin.sym} -130 370 0 0 {name=l47 sig_type=std_logic lab=p1eb}
+N -100 390 -130 390 {lab=vcm}
+C {devices/lab_pin.sym} -130 390 0 0 {name=l48 sig_type=std_logic lab=vcm}
+N -100 410 -130 410 {lab=short_gate}
+C {devices/lab_pin.sym} -130 410 0 0 {name=l49 sig_type=std_logic lab=short_gate}

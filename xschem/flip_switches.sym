@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -140 80 -140 80 140 -80 140 -80 -140 {}
+P 4 5 -80 -140 80 -140 80 180 -80 180 -80 -140 {}
 L 7 -100 -120 -80 -120 {}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=vdd dir=inout}
 T {vdd} -75 -126 0 0 0.2 0.2 {}
@@ -47,5 +47,11 @@ T {topp} -75 94 0 0 0.2 0.2 {}
 L 7 -100 120 -80 120 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=topn dir=inout}
 T {topn} -75 114 0 0 0.2 0.2 {}
+L 7 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vr dir=in}
+T {vr} -75 134 0 0 0.2 0.2 {}
+L 7 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=vrb dir=in}
+T {vrb} -75 154 0 0 0.2 0.2 {}
 T {@symname} -60 -165 0 0 0.3 0.3 {}
 T {@name} 85 -140 0 0 0.2 0.2 {}

@@ -9,9 +9,9 @@ S {}
 E {}
 
 L 4 -80 -20 80 -20 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -20 -80 180 {}
-L 4 80 -20 80 180 {}
+L 4 -80 220 80 220 {}
+L 4 -80 -20 -80 220 {}
+L 4 80 -20 80 220 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 7 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -36,8 +36,14 @@ T {cmfb} -75 114 0 0 0.2 0.2 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=nbias dir=inout}
 L 7 -100 140 -80 140 {}
 T {nbias} -75 134 0 0 0.2 0.2 {}
-T {@symname} -60 165 0 0 0.3 0.3 {}
-T {@name} -60 -45 0 0 0.3 0.3 {}
 B 5 -102.5 157.5 -97.5 162.5 {name=p1e dir=inout}
 L 7 -100 160 -80 160 {}
 T {p1e} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=ncas dir=inout}
+L 7 -100 180 -80 180 {}
+T {ncas} -75 174 0 0 0.2 0.2 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=pcas dir=inout}
+L 7 -100 200 -80 200 {}
+T {pcas} -75 194 0 0 0.2 0.2 {}
+T {@symname} -60 225 0 0 0.3 0.3 {}
+T {@name} -60 -45 0 0 0.3 0.3 {}
