@@ -69,6 +69,10 @@ rspan_cm nspan_cm nspan_cslow 1g noisy=0
 cspan_cm nspan_cslow 0 1u
 bspan_cmfb spancmfb 0 v = v(nspan_cslow)
 
+* starting guesses for the operating points, which fail without them at ss_cold
+.nodeset v(voutp)=0.9 v(voutn)=0.9 v(otaoutp)=0.9 v(otaoutn)=0.9 v(xota.x1n)=0.6 v(xota.x1p)=0.6
+.nodeset v(spanoutp)=0.9 v(spanoutn)=0.9 v(xspan.x1n)=0.6 v(xspan.x1p)=0.6 v(spancmfb)=0.8 v(cmfb)=0.8
+
 .control
 * hold state of the transient at 195 ns, midscale input
 tran 0.5n 2u 0 1n

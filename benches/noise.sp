@@ -23,7 +23,7 @@ bsampled sampled 0 v = v(xdut.botp) - v(xdut.topp) - v(xdut.botn) + v(xdut.topn)
 * is tied stiffly, through a 0.2 mHz filter, to the output common mode of the transient, as the
 * switched-capacitor CMFB holds it
 .param topp_dc=0.9 topn_dc=0.9 outp_dc=0.9 outn_dc=0.9 cmfb_dc=0.75 follow=0
-.param inp_dc=2.4 inn_dc=2.4 flipp_dc=2.4 flipn_dc=2.4 boost_dc=2.4
+.param inp_dc=2.4 inn_dc=2.4 flipp_dc=2.4 flipn_dc=2.4 boost_dc=2.4 short_dc=2.4
 btopp_dc ntopp 0 v = {topp_dc} + {follow} * (v(voutp) - {outp_dc})
 btopn_dc ntopn 0 v = {topn_dc} + {follow} * (v(voutn) - {outn_dc})
 bcmfb_sense ncmfb_sense 0 v = {cmfb_dc} + 50 * (v(voutp) + v(voutn) - {outp_dc} - {outn_dc})
@@ -38,6 +38,7 @@ vinn_dc ninn 0 {inn_dc}
 vflipp_dc nflipp 0 {flipp_dc}
 vflipn_dc nflipn 0 {flipn_dc}
 vboost_dc nboost 0 {boost_dc}
+vshort_dc nshort 0 {short_dc}
 rtopp_dc ntopp xdut.topp 1g noisy=0
 rtopn_dc ntopn xdut.topn 1g noisy=0
 rcmfb_dc ncmfb xdut.cmfb 100g noisy=0
@@ -46,6 +47,7 @@ rinn_dc ninn xdut.xcore.xbootn.gate 100k noisy=0
 rflipp_dc nflipp xdut.xflip.xflipp.gate 100k noisy=0
 rflipn_dc nflipn xdut.xflip.xflipn.gate 100k noisy=0
 rboost_dc nboost xdut.xflip.reset_gate 100k noisy=0
+rshort_dc nshort xdut.xflip.short_gate 100k noisy=0
 
 .control
 * track state 90 ns into the tenth period, hold state at 195 ns
@@ -74,6 +76,10 @@ meas tran t_inn find v(xdut.xcore.xbootn.gate) at=1890n
 set t_inn = "$&t_inn"
 meas tran t_boost find v(xdut.xflip.reset_gate) at=1890n
 set t_boost = "$&t_boost"
+meas tran t_short find v(xdut.xflip.short_gate) at=1890n
+set t_short = "$&t_short"
+meas tran t_vr find v(xdut.vr) at=1890n
+set t_vr = "$&t_vr"
 meas tran t_flipp find v(xdut.xflip.xflipp.gate) at=1890n
 set t_flipp = "$&t_flipp"
 meas tran t_flipn find v(xdut.xflip.xflipn.gate) at=1890n
@@ -84,6 +90,8 @@ meas tran h_inn find v(xdut.xcore.xbootn.gate) at=1995n
 set h_inn = "$&h_inn"
 meas tran h_boost find v(xdut.xflip.reset_gate) at=1995n
 set h_boost = "$&h_boost"
+meas tran h_short find v(xdut.xflip.short_gate) at=1995n
+set h_short = "$&h_short"
 meas tran h_flipp find v(xdut.xflip.xflipp.gate) at=1995n
 set h_flipp = "$&h_flipp"
 meas tran h_flipn find v(xdut.xflip.xflipn.gate) at=1995n
@@ -102,6 +110,7 @@ alterparam outn_dc = $t_outn
 alterparam inp_dc = $t_inp
 alterparam inn_dc = $t_inn
 alterparam boost_dc = $t_boost
+alterparam short_dc = $t_short
 alterparam flipp_dc = $t_flipp
 alterparam flipn_dc = $t_flipn
 alterparam trackdc = 1
@@ -124,6 +133,14 @@ let next = abs(v(xdut.xflip.reset_gate) - $t_boost)
 if next > drift
   let drift = next
 end
+let next = abs(v(xdut.xflip.short_gate) - $t_short)
+if next > drift
+  let drift = next
+end
+let next = abs(v(xdut.vr) - $t_vr)
+if next > drift
+  let drift = next
+end
 let track_drift_mv = 1000 * drift
 print track_drift_mv
 if drift > 20m
@@ -143,6 +160,7 @@ alterparam follow = 1
 alterparam inp_dc = $h_inp
 alterparam inn_dc = $h_inn
 alterparam boost_dc = $h_boost
+alterparam short_dc = $h_short
 alterparam flipp_dc = $h_flipp
 alterparam flipn_dc = $h_flipn
 alterparam trackdc = 0

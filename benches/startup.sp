@@ -1,19 +1,36 @@
-klaxon-hold bias start-up: supply ramps of 1 us and 100 us from zero
+klaxon-hold bias start-up: supply ramps of 1 us and 100 us from zero, bias loaded by the OTA
 
 * the mirror device is the reference device of the bias, so it copies iref one to one
 .param ramp=1u
 
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-xbias vdd 0 nbias vbcm bias
+xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
 vmeter vdd drain 0
 xmirror drain nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1
 
+* next stage: the OTA with its summing nodes on vr and its CMFB node on vbcm as in steady state,
+* the sampling and load capacitors, the CMFB refresh capacitors on vbcm and the reset booster on vrb
+xota vdd 0 vr vr outp outn vbcm nbias 0 ncas pcas ota
+xcsp vr 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xcsn vr 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrefreshp vbcm 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrefreshn vbcm 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbooster vrb 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
 .control
-save i(vmeter) v(nbias)
+save i(vmeter) v(vr) v(vbcm)
 tran 10n 21u 0 20n
 meas tran iref avg i(vmeter) from=19u to=21u
 let iref_ua = 1e6 * iref
 print iref_ua
+let target = 0.9 * iref
+meas tran up when i(vmeter)=target cross=1
+let bias_up_us = 1e6 * up
+meas tran vr_v find v(vr) at=20u
+meas tran vbcm_v find v(vbcm) at=20u
+print bias_up_us vr_v vbcm_v
 alterparam ramp=100u
 reset
 tran 50n 120u 0 200n

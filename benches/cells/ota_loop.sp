@@ -7,8 +7,8 @@
 
 * one copy of the hold loop per probe run, so each ac sweep sees one injection
 .subckt holdloop vdd vcm refp refn dmv=0 dmi=0 cmv=0 cmi=0
-xbias vdd 0 nbias vbcm bias
-xota vdd 0 ip in outp outn cmf nbias 0 ota
+xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
+xota vdd 0 ip in otaoutp otaoutn cmr nbias 0 ncas pcas ota
 
 * flip path, sample caps, summing-node parasitics, load
 rflipp outp botp 500
@@ -25,10 +25,12 @@ xcsensp cmr outp sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1 m=1
 xcsensn cmr outn sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1 m=1
 
 * dc paths, bench only, act below 100 hz
-* shifting the summing-node references moves the outputs to vcm +/- swing
-rdcp1 sump refp 1g
+* the summing-node references sit at vr, and shifting them moves the outputs to vcm +/- swing
+brefp nrefp 0 v = v(vr) + v(refp) - {vcm}
+brefn nrefn 0 v = v(vr) + v(refn) - {vcm}
+rdcp1 sump nrefp 1g
 rdcp2 sump botp 1g
-rdcn1 sumn refn 1g
+rdcn1 sumn nrefn 1g
 rdcn2 sumn botn 1g
 ecm ecm 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(vbcm)'
 rdcc cmr ecm 1g
@@ -38,8 +40,10 @@ vtp in sump dc 0 ac {dmv}
 itp 0 in dc 0 ac {dmi}
 vtn ip sumn dc 0 ac {-dmv}
 itn 0 ip dc 0 ac {-dmi}
-vtc cmf cmr dc 0 ac {cmv}
-itc 0 cmf dc 0 ac {cmi}
+vtcp outp otaoutp dc 0 ac {cmv}
+vtcn outn otaoutn dc 0 ac {cmv}
+itcp 0 outp dc 0 ac {cmi}
+itcn 0 outn dc 0 ac {cmi}
 .ends
 
 vdd vdd 0 {vsup}
@@ -56,7 +60,7 @@ foreach sw 0 0.3
   alter vrefp dc = 0.9 - $sw
   alter vrefn dc = 0.9 + $sw
   op
-  echo "op swing $sw: outp $&v(xdv.outp) outn $&v(xdv.outn) x1 $&v(xdv.xota.x1n) $&v(xdv.xota.x1p) cmfb $&v(xdv.cmf) vbcm $&v(xdv.vbcm) tail $&v(xdv.xota.sp) itail $&@m.xdv.xota.xm5.msky130_fd_pr__nfet_01v8[id]"
+  echo "op swing $sw: outp $&v(xdv.outp) outn $&v(xdv.outn) x1 $&v(xdv.xota.x1n) $&v(xdv.xota.x1p) vr $&v(xdv.vr) cmfb $&v(xdv.cmr) vbcm $&v(xdv.vbcm) tail $&v(xdv.xota.sp) itail $&@m.xdv.xota.xm5.msky130_fd_pr__nfet_01v8[id]"
   ac dec 20 100 10g
   let v1 = (v(xdv.in)-v(xdv.ip))/2
   let i1 = (i(v.xdv.vtp)-i(v.xdv.vtn))/2
@@ -74,10 +78,10 @@ foreach sw 0 0.3
   let pm = 180 + ph - 360*floor((ph0+180)/360)
   echo "dm swing $sw: aol_db $&aol_db loop_db $&loop_db crossover_hz $&fc pm_deg $&pm"
   if $sw = 0
-    let v1 = v(xcv.cmf)
-    let i1 = i(v.xcv.vtc)
-    let v2 = v(xci.cmf)
-    let i2 = i(v.xci.vtc)
+    let v1 = (v(xcv.outp) + v(xcv.outn)) / 2
+    let i1 = (i(v.xcv.vtcp) + i(v.xcv.vtcn)) / 2
+    let v2 = (v(xci.outp) + v(xci.outn)) / 2
+    let i2 = (i(v.xci.vtcp) + i(v.xci.vtcn)) / 2
     let t = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
     let tdb = db(t)
     let tph = 180/pi*cph(t)

@@ -10,8 +10,8 @@
 
 vdd vdd 0 {vsup}
 vcm vcm 0 {vcm}
-xbias vdd 0 nbias vbcm bias
-xota vdd 0 sumn sump outp outn cmr nbias 0 ota
+xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
+xota vdd 0 sumn sump outp outn cmr nbias 0 ncas pcas ota
 
 * flip path, sample caps, summing-node parasitics, load
 rflipp outp botp 150 noisy=0
@@ -26,9 +26,9 @@ xcsensp cmr outp sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1 m=1
 xcsensn cmr outn sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1 m=1
 
 * dc paths, bench only, noiseless and acting below 100 hz
-rdcp1 sump vcm 1g noisy=0
+rdcp1 sump vr 1g noisy=0
 rdcp2 sump botp 1g noisy=0
-rdcn1 sumn vcm 1g noisy=0
+rdcn1 sumn vr 1g noisy=0
 rdcn2 sumn botn 1g noisy=0
 ecm ecm 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(vbcm)'
 rdcc cmr ecm 1g noisy=0
@@ -45,14 +45,14 @@ let total = onoise_total*1e6
 echo "ota_noise_uvrms = $&total"
 
 * five largest device shares, each side counted on its own
-set devices = ( xm1 xm2 xm5 xm10 xm8 xm9 xm3 xm4 xm6 xm7 xr1 xr2 xr3 xr4 )
-let share = vector(14)
+set devices = ( xm1 xm2 xm5 xm10 xm8 xm9 xm3 xm4 xm13 xm14 xm6 xm7 xr1 xr2 xr3 xr4 )
+let share = vector(16)
 let index = 0
 foreach device xm1 xm2 xm5 xm10 xm8 xm9
   let share[index] = onoise_total.m.xota.{$device}.msky130_fd_pr__nfet_01v8*1e6
   let index = index + 1
 end
-foreach device xm3 xm4 xm6 xm7
+foreach device xm3 xm4 xm13 xm14 xm6 xm7
   let share[index] = onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8*1e6
   let index = index + 1
 end

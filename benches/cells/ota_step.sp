@@ -7,8 +7,8 @@
 
 vdd vdd 0 {vsup}
 vcm vcm 0 {vcm}
-xbias vdd 0 nbias vbcm bias
-xota vdd 0 sumn sump outp outn cmr nbias 0 ota
+xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
+xota vdd 0 sumn sump outp outn cmr nbias 0 ncas pcas ota
 
 * sample caps, summing-node parasitics, load
 xcsp sump botp sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 MF=1 m=1
@@ -29,15 +29,15 @@ vinp inp 0 {vcm+step}
 vinn inn 0 {vcm-step}
 s1p botp inp track 0 swoff
 s1n botn inn track 0 swoff
-s2p sump vcm track 0 swoff
-s2n sumn vcm track 0 swoff
+s2p sump vr track 0 swoff
+s2n sumn vr track 0 swoff
 s3 outp outn track 0 swoff
 s4p botp outp flip 0 swon
 s4n botn outn flip 0 swon
 
 * dc paths, bench only
-rdcp sump vcm 1g
-rdcn sumn vcm 1g
+rdcp sump vr 1g
+rdcn sumn vr 1g
 ecm ecm 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(vbcm)'
 rdcc cmr ecm 1g
 
