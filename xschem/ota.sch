@@ -225,7 +225,7 @@ C {lab_pin.sym} 980 470 0 1 {name=l50 sig_type=std_logic lab=outn}
 T {second stage} 1000 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 440 0 0 {name=M8
 W=40
-L=1
+L=3
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -240,10 +240,10 @@ C {lab_pin.sym} 1300 410 0 1 {name=l51 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1260 440 0 0 {name=l52 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1300 440 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 470 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {sink, cmfb input, 20 units of 2/1} 1320 480 0 0 0.2 0.2 {}
+T {sink, cmfb input, 20 units of 2/3; long for a low gm8 against gm6 and a gate near vcm} 1320 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M9
 W=40
-L=1
+L=3
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -260,7 +260,7 @@ C {lab_pin.sym} 20 660 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 690 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {sink} 40 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 660 0 0 {name=R3
-W=1
+W=4
 L=0.8
 model=res_high_po
 spiceprefix=X
@@ -270,7 +270,7 @@ C {lab_pin.sym} 320 690 0 1 {name=l60 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 300 660 0 0 {name=l61 sig_type=std_logic lab=vss}
 T {rz near 1/gm6, short because its noise reaches the output} 360 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 660 0 0 {name=R4
-W=1
+W=4
 L=0.8
 model=res_high_po
 spiceprefix=X
