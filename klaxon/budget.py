@@ -10,13 +10,19 @@ from klaxon import netlist as spice
 DESIGN = {
     "cs": 2.0e-12,            # sampling capacitor per side, MIM
     "cp": 0.3e-12,            # summing node, OTA input and wires
-    "cc": 3.0e-12,            # Miller capacitor per side, MIM
+    "cc": 6.0e-12,            # Miller capacitor per side, MIM
     "cout": 2.5e-12,          # load in hold, the 2 pF MIM of the converter and the CMFB
     "gm1": 1.75e-3,           # input pair at tt
+    "gamma": 0.83,            # channel noise factor of the output devices
+    # closed-loop noise bandwidth of the first stage against beta wu / 4, which the Rz zero widens
+    "hold_bandwidth": 3.9,
+    "gm3_gm1": 0.27,          # loads against the input pair, weighted by their share of the bandwidth
+    "gm8_gm6": 0.74,          # sinks against the second stage
+    "rz_gm6": 0.58,           # Rz with its contact heads, times gm6
     "r_flip": 100.0,          # flip switch at ss_cold, 85 to 98 ohm
-    "other_noise": 40e-6,     # CMFB, bias and resets
-    "tail_tt": 183e-6,
-    "tail_ss_cold": 151e-6,
+    "other_noise": 10e-6,     # CMFB, bias, vr and resets
+    "tail_tt": 139e-6,
+    "tail_ss_cold": 97e-6,
     "r_sum": 136.0,           # summing-node switch at ss_cold
     "i_sum": 8e-6,            # Cs dv/dt through it when p1e opens
     "r_input": 98.0,          # input switch at ss_cold, 1.2 V
@@ -83,12 +89,12 @@ def sampled_charge(cs, cp, kelvin=NOISE_KELVIN):
     return math.sqrt(2 * BOLTZMANN * kelvin * (cs + cp) / cs**2)
 
 
-def ota_first_stage(beta, cc, kelvin=NOISE_KELVIN):
-    return math.sqrt(2 * BOLTZMANN * kelvin / (beta * cc))
+def ota_first_stage(beta, cc, factor=1.0, kelvin=NOISE_KELVIN):
+    return math.sqrt(2 * BOLTZMANN * kelvin * factor / (beta * cc))
 
 
-def ota_second_stage(cout, kelvin=NOISE_KELVIN):
-    return math.sqrt(2 * BOLTZMANN * kelvin / cout)
+def ota_second_stage(cout, factor=1.0, kelvin=NOISE_KELVIN):
+    return math.sqrt(2 * BOLTZMANN * kelvin * factor / cout)
 
 
 def flip_switches(resistance, omega_unity, kelvin=NOISE_KELVIN):
@@ -156,11 +162,16 @@ def budget(design=DESIGN, caps=None):
     cs, cc = caps["cs"]["low"], caps["cc"]["low"]
     beta = feedback_factor(cs, design["cp"])
     omega = 2 * math.pi * unity_gain_hz(design["gm1"], cc)
+    cout, first, gamma = design["cout"] * mim_scale("low"), design["hold_bandwidth"], design["gamma"]
     noise = [("sampled charge", sampled_charge(cs, design["cp"])),
-             ("OTA first stage", ota_first_stage(beta, cc)),
-             ("OTA second stage", ota_second_stage(design["cout"] * mim_scale("low"))),
+             ("OTA input pair", ota_first_stage(beta, cc, first)),
+             ("OTA loads", ota_first_stage(beta, cc, first * design["gm3_gm1"])),
+             ("OTA tail and cascodes, common mode", 0.0),
+             ("OTA second stage", ota_second_stage(cout, gamma)),
+             ("OTA sinks", ota_second_stage(cout, gamma * design["gm8_gm6"])),
+             ("OTA Rz", ota_second_stage(cout, design["rz_gm6"])),
              (f"flip switches at {design['r_flip']:g} ohm", flip_switches(design["r_flip"], omega)),
-             ("CMFB, bias, resets", design["other_noise"])]
+             ("CMFB, bias, vr, resets", design["other_noise"])]
     total = quadrature(*(value for _, value in noise))
     sections.append(("noise at 85 C, MIM low", "uV rms", 1e6, noise, ("total", total), SPECIFICATION["noise"]))
 

@@ -9,12 +9,13 @@ import pytest
 
 from klaxon import MeasurementError
 from klaxon import budget as model
+from klaxon.noise import combine, read_integrated
 
 ROOT = Path(__file__).parents[1]
 
 # the values of the plan's error budget, which the equations must reproduce
 PLAN = dict(model.DESIGN, cc=3.0e-12, gm1=0.66e-3, r_flip=500.0, tail_tt=120e-6, tail_ss_cold=60e-6, r_sum=200.0,
-            r_input=150.0)
+            r_input=150.0, gamma=1.0, hold_bandwidth=1.0, gm3_gm1=0.0, gm8_gm6=0.0, rz_gm6=0.0, other_noise=40e-6)
 CASE = ROOT / "tests" / "cases" / "budget"
 CARDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous"
 
@@ -99,7 +100,7 @@ def test_capacitor_without_plain_size_fails(tmp_path):
 def test_plan_values_give_the_planned_shares():
     sections = {" ".join(title.split()[:3]): (rows, total) for title, _, _, rows, (_, total), _ in model.budget(PLAN)}
     noise, total = sections["noise at 85"]
-    assert [value * 1e6 for _, value in noise] == pytest.approx([81, 66, 67, 35, 40], abs=1)
+    assert [value * 1e6 for _, value in noise] == pytest.approx([81, 66, 0, 0, 67, 0, 0, 35, 40], abs=1)
     assert total * 1e6 == pytest.approx(135, abs=1)
     _, settle = sections["settling at ss_cold,"]
     assert 60e-9 < settle < 80e-9
@@ -116,13 +117,37 @@ def test_a_miss_is_reported():
     assert any(line.rstrip().endswith("misses") for line in lines)
 
 
-def test_command():
-    done = subprocess.run([sys.executable, "-m", "klaxon.budget", "--netlists", str(CASE)], capture_output=True,
-                          text=True, cwd=ROOT)
-    assert done.returncode == 0, done.stderr
+def test_command_reports_the_noise_miss():
+    done = subprocess.run([sys.executable, "-m", "klaxon.budget", "--netlists", str(CASE / "ff_cold")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
     assert "=" not in done.stdout
-    assert done.stdout.count("meets") == 5
-    assert str(CASE / "sample_caps.spice") in done.stdout
+    assert done.stdout.count("meets") == 4 and done.stdout.count("misses") == 1
+    assert "noise at 85 C" in done.stderr
+    assert str(CASE / "ff_cold" / "sample_caps.spice") in done.stdout
+
+
+def test_budget_predicts_the_noise_testbench():
+    # the committed case is the noise testbench at ff_cold and 85 C on the schematic, which printed 151.5 uV
+    track, _ = read_integrated(CASE / "ff_cold" / "noise_track.txt")
+    hold, _ = read_integrated(CASE / "ff_cold" / "noise_hold.txt")
+    simulated = combine(track, hold)
+    assert simulated == pytest.approx(151.5e-6, rel=1e-3)
+    caps, _ = model.capacitors(CASE / "ff_cold")
+    title, _, _, rows, (_, predicted), _ = model.budget(model.DESIGN, caps)[0]
+    assert title.startswith("noise")
+    assert {"OTA input pair", "OTA loads", "OTA second stage", "OTA sinks", "OTA Rz"} <= {name for name, _ in rows}
+    assert predicted == pytest.approx(simulated, rel=0.10)
+
+
+def test_budget_follows_the_rz_term():
+    # doubling Rz times gm6 adds the same kT/Cout power again, so the total must grow
+    caps, _ = model.capacitors(CASE / "ff_cold")
+    base = model.budget(model.DESIGN, caps)[0][4][1]
+    more = model.budget(dict(model.DESIGN, rz_gm6=2 * model.DESIGN["rz_gm6"]), caps)[0][4][1]
+    added = more ** 2 - base ** 2
+    assert added == pytest.approx(2 * model.BOLTZMANN * model.NOISE_KELVIN * model.DESIGN["rz_gm6"]
+                                  / (model.DESIGN["cout"] * model.mim_scale("low")), rel=1e-6)
 
 
 def test_loop_of_the_plan_values():
