@@ -268,7 +268,7 @@ mult=1}
 C {lab_pin.sym} 320 630 0 1 {name=l59 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 320 690 0 1 {name=l60 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 300 660 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {rz near 1/gm6, short because its noise reaches the output} 360 700 0 0 0.2 0.2 {}
+T {rz, wide and short because its noise and its contact heads reach the output} 360 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 660 0 0 {name=R4
 W=4
 L=0.8
