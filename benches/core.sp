@@ -2,6 +2,7 @@ klaxon-hold core: sample held on the capacitor pair, full-scale tone at bin 61 o
 
 .include ../spice/sh_core.spice
 .include ../build/xschem/flip_switches.spice
+.include ../build/xschem/bias.spice
 .include phases.inc
 .include supply.inc
 
@@ -15,15 +16,15 @@ rinn vinns vinn 100
 
 xcore vdd 0 vinp vinn p1 p1b topp topn botp botn sh_core
 
-* next stage: summing-node reset and flip switches, p2 held low so the flips stay open
-* the summing nodes reset to vr, which sits at vcm until flip_switches takes its own vr pin
-vvr vr 0 0.9
-xflip vdd 0 0 vdd p1e p1eb vr vcm vcm botp botn topp topn flip_switches
+* next stage: summing-node reset and flip switches, p2 held low so the flips stay open,
+* with vr and the reset booster's reference from the bias cell
+xflip vdd 0 0 vdd p1e p1eb vcm vcm vcm botp botn topp topn vr vrb flip_switches
+xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
 
-* ota input pair, 96/0.6 in 8 fingers per side, on its 120 uA tail
-xinp firstn topp tail 0 sky130_fd_pr__nfet_01v8 L=0.6 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0.003 nrs=0.003
-xinn firstp topn tail 0 sky130_fd_pr__nfet_01v8 L=0.6 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0.003 nrs=0.003
-itail tail 0 120u
+* ota input pair, 98/0.9 in 7 fingers per side, on its 140 uA tail
+xinp firstn topp tail 0 sky130_fd_pr__nfet_01v8 L=0.9 W=98 nf=7 ad=16.24 as=16.24 pd=114.32 ps=114.32 nrd=0.003 nrs=0.003
+xinn firstp topn tail 0 sky130_fd_pr__nfet_01v8 L=0.9 W=98 nf=7 ad=16.24 as=16.24 pd=114.32 ps=114.32 nrd=0.003 nrs=0.003
+itail tail 0 140u
 vfirstn firstn 0 0.7
 vfirstp firstp 0 0.7
 
@@ -31,7 +32,7 @@ vfirstp firstp 0 0.7
 bheldp voutp 0 v = v(botp) - v(topp)
 bheldn voutn 0 v = v(botn) - v(topn)
 
-.ic v(topp)=0.9 v(topn)=0.9 v(botp)=0.9 v(botn)=0.9
+.ic v(topp)=1.05 v(topn)=1.05 v(botp)=0.9 v(botn)=0.9
 
 .control
 set wr_singlescale
