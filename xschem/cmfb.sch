@@ -31,7 +31,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=1
 C {lab_pin.sym} 0 630 0 1 {name=l7 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 0 690 0 1 {name=l8 sig_type=std_logic lab=an}
 T {refresh} 40 700 0 0 0.2 0.2 {}
-C {gate_booster.sym} 0 880 0 0 {name=x1}
+C {gate_booster.sym} 0 880 0 0 {name=x1 c3_width=11}
 C {lab_pin.sym} -100 830 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 850 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 870 0 0 {name=l11 sig_type=std_logic lab=p1e}
@@ -39,7 +39,7 @@ C {lab_pin.sym} -100 890 0 0 {name=l12 sig_type=std_logic lab=p1eb}
 C {lab_pin.sym} -100 910 0 0 {name=l13 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -100 930 0 0 {name=l14 sig_type=std_logic lab=g1}
 T {track line, vcm + k vdd} 60 940 0 0 0.2 0.2 {}
-C {gate_booster.sym} 320 0 0 0 {name=x2}
+C {gate_booster.sym} 320 0 0 0 {name=x2 c3_width=11}
 C {lab_pin.sym} 220 -50 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -30 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -10 0 0 {name=l17 sig_type=std_logic lab=p2}

@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 660 -400 0 0 {name=l21 sig_type=std_logic lab=boostb}
 N 720 -400 740 -400 {lab=vss}
 C {devices/lab_pin.sym} 740 -400 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {precharge C3 to vdd} 660 -338 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=C3 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=C3 model=cap_mim_m3_1 W=c3_width L=c3_width MF=1 spiceprefix=X}
 N 1000 -430 1000 -450 {lab=ctop}
 C {devices/lab_pin.sym} 1000 -450 0 1 {name=l23 sig_type=std_logic lab=ctop}
 N 1000 -370 1000 -350 {lab=cbot}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 1440 -220 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {wide: M8 turns on while M12 still holds cbot} 1360 -158 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -220 0 0 {name=M6
 L=0.15
-W=0.6
+W=1
 nf=1
 mult=1
 sa=0 sb=0 sd=0
@@ -172,7 +172,7 @@ N 1780 -220 1760 -220 {lab=clk}
 C {devices/lab_pin.sym} 1760 -220 0 0 {name=l43 sig_type=std_logic lab=clk}
 N 1820 -220 1840 -220 {lab=vss}
 C {devices/lab_pin.sym} 1840 -220 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {feeds cbot from ref while M8 turns on, so cbot stays above vss} 1760 -158 0 0 0.2 0.2 {}
+T {1 um: cbot dips 90 mV below vss as M8 shares C3, not 180 mV; wider lifts ctop ahead of the gate and stresses M8} 1760 -158 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -40 0 0 {name=M13
 L=0.5
 W=0.42
@@ -275,5 +275,7 @@ N 1850 190 1850 170 {lab=clkb}
 C {devices/lab_pin.sym} 1850 170 0 1 {name=l67 sig_type=std_logic lab=clkb}
 N 1850 250 1850 270 {lab=vss}
 C {devices/lab_pin.sym} 1850 270 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {gate line load: 16 to 50 um of nfet_01v8 gate at L = 0.15 keeps k within 0.877 and 0.80 at ss_cold} 1340 360 0 0 0.2 0.2 {}
-T {the three reset switches of flip_switches are 26 um, k = 0.85} 1340 380 0 0 0.2 0.2 {}
+T {k = C3 / (C3 + gate line), set by c3_width} 1340 360 0 0 0.2 0.2 {}
+T {c3_width = 15: the three reset switches of flip_switches, 26 um of gate, k = 0.85} 1340 380 0 0 0.2 0.2 {}
+T {a light line gets a smaller C3, since a load on the line would pull cbot below vss} 1340 400 0 0 0.2 0.2 {}
+C {devices/code_shown.sym} 1340 440 0 0 {name=default_width only_toplevel=false value=".param c3_width=15"}

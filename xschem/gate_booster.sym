@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname c3_width=@c3_width"
+template="name=x1 c3_width=15"
 }
 V {}
 S {}
