@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -9,16 +10,34 @@ from klaxon import MeasurementError, figure_lines, run, signoff_file
 from klaxon import netlist as spice
 from klaxon.records import read_raw
 
-BOOTSTRAP_CELLS = ("boot_switch", "gate_booster")
+CORE = "sh_core"
+BOOTSTRAP = "boot_switch"
 BOOSTER = "gate_booster"
 BOOSTED_PORT = "gate"
+ROLES = ("input", "bootstrap", "booster", "line")
+STEADY = 1e-6
+PERIOD = 200e-9
+
+
+def role(device, lines):
+    """input: any transistor of the core, drawn or flat; bootstrap and booster: the cells' own; line: on a booster's gate line."""
+    cells = [cell for cell, _ in device.cells]
+    if CORE in cells:
+        return "input"
+    if BOOTSTRAP in cells:
+        return "bootstrap"
+    if BOOSTER in cells:
+        return "booster"
+    if device.nodes["g"] in lines:
+        return "line"
+    return None
 
 
 def stressed_devices(netlist):
-    """Every transistor of a bootstrap cell, and every transistor driven by a booster's gate line."""
+    """The devices of every role, with parallel fingers (same gate and the same drain and source pair) counted once."""
     devices, ports, others, ground = spice.flatten(netlist)
     for device in others:
-        if any(cell in BOOTSTRAP_CELLS for cell, _ in device.cells):
+        if any(cell in (CORE, BOOTSTRAP, BOOSTER) for cell, _ in device.cells):
             raise MeasurementError(f"{device.path} is a {device.model}, which the stress check does not cover")
     lines = set()
     for path, cell, mapping in ports:
@@ -26,9 +45,30 @@ def stressed_devices(netlist):
             if BOOSTED_PORT not in mapping:
                 raise MeasurementError(f"the subcircuit {BOOSTER} has no port {BOOSTED_PORT}")
             lines.add(mapping[BOOSTED_PORT])
-    chosen = [device for device in devices
-              if any(cell in BOOTSTRAP_CELLS for cell, _ in device.cells) or device.nodes["g"] in lines]
-    return chosen, ground
+    chosen, roles, seen = [], {}, set()
+    for device in devices:
+        kind = role(device, lines)
+        if kind is None:
+            continue
+        key = (kind, device.model, device.nodes["g"], frozenset((device.nodes["d"], device.nodes["s"])))
+        if key in seen:
+            continue
+        seen.add(key)
+        chosen.append(device)
+        roles[device.path] = kind
+    return chosen, ground, roles
+
+
+def check_counts(roles, expected):
+    """Raise unless every role holds exactly its expected count of devices."""
+    missing = [kind for kind in ROLES if kind not in expected]
+    if missing:
+        raise MeasurementError(f"no expected device count is given for {' '.join(missing)}, so a lost device would go unseen")
+    found = Counter(roles.values())
+    wrong = [f"{kind} holds {found[kind]}, not {expected[kind]}" for kind in ROLES if found[kind] != expected[kind]]
+    if wrong:
+        raise MeasurementError(f"the netlist has the wrong devices for the stress check: {'; '.join(wrong)}")
+    return [f"role {kind:<10} {found[kind]:3d} devices" for kind in ROLES]
 
 
 def required_nodes(devices, ground=()):
@@ -37,16 +77,17 @@ def required_nodes(devices, ground=()):
     return sorted(nodes - set(spice.GROUND) - set(ground))
 
 
-def peaks(devices, record, ground=()):
-    """Peak |Vgs|, |Vgd| and |Vds| of each device over the record."""
+def peaks(devices, record, ground=(), start=None):
+    """Peak |Vgs|, |Vgd| and |Vds| of each device over the record, or from start on."""
     zero = set(spice.GROUND) | set(ground)
     missing = [node for node in required_nodes(devices, ground) if not record.has(node)]
     if missing:
         raise MeasurementError(f"{record.source} lacks the node{'s' * (len(missing) > 1)} {' '.join(missing[:8])}"
                                + (f" and {len(missing) - 8} more" if len(missing) > 8 else ""))
+    window = np.ones_like(record.time, dtype=bool) if start is None else record.time >= start
 
     def voltage(node):
-        return np.zeros_like(record.time) if node in zero else record.column(node)
+        return np.zeros(window.sum()) if node in zero else record.column(node)[window]
 
     table = []
     for device in devices:
@@ -72,34 +113,53 @@ def supply(argument):
         raise MeasurementError(f"SIGNOFF_VDD is {value!r}, not a number") from None
 
 
+def expectation(text):
+    kind, _, count = text.partition("=")
+    if kind not in ROLES or not count.isdigit():
+        raise argparse.ArgumentTypeError(f"{text!r} is not ROLE=COUNT with ROLE one of {', '.join(ROLES)}")
+    return kind, int(count)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m klaxon.stress")
     parser.add_argument("raw", nargs="?")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--deck", help="the deck as ngspice ran it (default run.sp beside the raw file)")
     parser.add_argument("--include", action="append", default=[], help="a netlist read before the deck")
+    parser.add_argument("--expect", action="append", type=expectation, default=[], metavar="ROLE=COUNT",
+                        help=f"devices expected in a role ({', '.join(ROLES)})")
     parser.add_argument("--list-nodes", action="store_true", help="print the nodes the deck must save, and stop")
     options = parser.parse_args(arguments)
 
     raw = None if options.list_nodes and options.deck else signoff_file(options.raw, "stress.raw")
     deck = Path(options.deck) if options.deck else raw.parent / "run.sp"
     netlist = spice.read(deck, options.include)
-    devices, ground = stressed_devices(netlist)
+    devices, ground, roles = stressed_devices(netlist)
     if not devices:
-        raise MeasurementError(f"{deck} holds no transistor of {' or '.join(BOOTSTRAP_CELLS)} to check")
+        raise MeasurementError(f"{deck} holds no transistor of {', '.join((CORE, BOOTSTRAP, BOOSTER))} to check")
     if options.list_nodes:
         return required_nodes(devices, ground)
+    census = check_counts(roles, dict(options.expect))
 
     vdd = supply(options.vdd)
-    table = peaks(devices, read_raw(raw), ground)
+    record = read_raw(raw)
+    if record.end < STEADY + PERIOD:
+        raise MeasurementError(f"{raw} ends at {record.end * 1e9:.0f} ns, before a whole period after {STEADY * 1e9:.0f} ns")
+    table = peaks(devices, record, ground)
+    steady = {device.path: max(values) for device, *values in peaks(devices, record, ground, STEADY)}
     name_width = max(len(device.path) for device, *_ in table)
-    lines = [f"{'device':<{name_width}}  {'model':<24}  {'vgs V':>7}  {'vgd V':>7}  {'vds V':>7}"]
+    lines = census + [f"{'device':<{name_width}}  {'role':<9}  {'model':<24}  {'vgs V':>7}  {'vgd V':>7}  {'vds V':>7}  "
+                      f"{'after 1 us':>10}"]
     for device, vgs, vgd, vds in table:
-        lines.append(f"{device.path:<{name_width}}  {device.model:<24}  {vgs:7.4f}  {vgd:7.4f}  {vds:7.4f}")
+        lines.append(f"{device.path:<{name_width}}  {roles[device.path]:<9}  {device.model:<24}  {vgs:7.4f}  {vgd:7.4f}  "
+                     f"{vds:7.4f}  {steady[device.path]:10.4f}")
     device, *voltages = worst(table)
     which = ("vgs", "vgd", "vds")[int(np.argmax(voltages))]
     lines.append(f"worst {device.path} {which} {max(voltages):.4f} V against vdd {vdd:.4f} V")
-    lines += figure_lines({"devices": len(table), "excess_mv": (max(voltages) - vdd) * 1e3})
+    late = max(steady, key=steady.get)
+    lines.append(f"worst after 1 us {late} {steady[late]:.4f} V")
+    lines += figure_lines({"devices": len(table), "excess_mv": (max(voltages) - vdd) * 1e3,
+                           "excess_steady_mv": (steady[late] - vdd) * 1e3})
     return lines
 
 
