@@ -211,7 +211,7 @@ def test_flat_core_counts_each_finger_once(tmp_path):
     lines = main([str(folder / "stress.raw"), "--vdd", "1.8", *FLAT_COUNTS])
     # the gate at 3.0 V, and 2.9 V after 1 us, against the cell's own nodes at 0.9 V
     assert figures_of(lines) == pytest.approx({"devices": 28, "excess_mv": 300.0, "excess_steady_mv": 200.0})
-    assert "role input      28 devices" in lines
+    assert "role input       28 devices" in lines
 
 
 @pytest.mark.parametrize("drop", ["X8", "X36"])
