@@ -22,9 +22,9 @@ xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(voutp) v(voutn) v(p2)
+save v(voutp) v(voutn) v(p2) v(vcm)
 tran 0.5n 26u 400n 1n
-wrdata sfdr.txt v(voutp) v(voutn) v(p2)
+wrdata sfdr.txt v(voutp) v(voutn) v(p2) v(vcm)
 .endc
 
 .end

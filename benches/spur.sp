@@ -1,10 +1,10 @@
-klaxon-hold supply spur: 50 mVpp ripple at bin 11 on vdd and on the clock high levels, tone at bin 21 of 50
+klaxon-hold supply spur: 50 mVpp ripple at bin 11 on vdd and on the clock high levels, tone at bin 17 of 50
 
 .include ../spice/klaxon_hold.spice
 .include phases.inc
 
 .param period=200n p2width=96n
-.param fin={21/50/period} fripple={11/50/period}
+.param fin={17/50/period} fripple={11/50/period}
 
 vsupply vdd 0 dc {vdd} sin({vdd} 25m {fripple})
 vvcm vcmsource 0 0.9
@@ -26,9 +26,9 @@ xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(voutp) v(voutn) v(p2)
+save v(voutp) v(voutn) v(p2) v(vdd)
 tran 0.5n 10.4u 400n 1n
-wrdata spur.txt v(voutp) v(voutn) v(p2)
+wrdata spur.txt v(voutp) v(voutn) v(p2) v(vdd)
 .endc
 
 .end
