@@ -23,15 +23,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=C2 model=cap_mim_m3_1 W=7.07 L
 C {lab_pin.sym} 0 190 0 1 {name=l3 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 0 250 0 1 {name=l4 sig_type=std_logic lab=outn}
 T {sense} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 410 0 1 {name=l5 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 0 470 0 1 {name=l6 sig_type=std_logic lab=ap}
 T {refresh, 200f, beats sense plus sink gates} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 1 {name=l7 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 0 690 0 1 {name=l8 sig_type=std_logic lab=an}
 T {refresh} 40 700 0 0 0.2 0.2 {}
-C {gate_booster.sym} 0 880 0 0 {name=x1 c3_width=11}
+C {gate_booster.sym} 0 880 0 0 {name=x1 c3_width=9.5}
 C {lab_pin.sym} -100 830 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 850 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 870 0 0 {name=l11 sig_type=std_logic lab=p1e}
