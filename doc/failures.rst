@@ -116,3 +116,23 @@ Design rule errors in the first drawing of the core
 ---------------------------------------------------
 
 The first drawing of sh_core from ``layout/sh_core.tcl`` failed DRC in three places. The unused upper gate contacts left metal1 pieces under the minimum area, so each now carries a metal1 patch. The metal2 pads of two vias on the same net stood 0.1 µm apart at the columns where the two routing channels join, so the columns were moved out to 1.2 µm. The vss bus passed 1.30 µm from the doubler capacitors C1 and C2, under the 1.34 µm that metal3 must keep from a MIM (capm.11), so both bootstrap cells were lifted by 0.5 µm. Magic also took the script's helper procedures named ``snap``, ``wire`` and ``route`` for its own commands, and reused stale subcells from an earlier build, so the helpers were renamed and ``make layout`` empties ``build/layout`` first.
+
+Cascode compensation with a zero inside the loop's band
+--------------------------------------------------------
+
+To take Rz out of the noise, the Miller capacitors were moved to the sources of the first-stage load cascodes. The cascode carries the input pair's current, so its gm is close to gm1 and the zero at gm/Cc fell near 35 MHz. Above it the loop gain levelled off at about β·gm1/gm of the cascode, 1.3, from 30 to 100 MHz, and first crossed unity at 295 MHz with 10.8 degrees of margin at tt. The OTA went back to Miller compensation with Rz.
+
+Loop testbench operating point at ss_cold
+-----------------------------------------
+
+With the open-loop copy of the OTA that measures the gain at both ends of the summing-node span, the first ss_cold run of the loop testbench fell back to a transient operating point with the summing nodes at -0.28 V, and the guard stopped it at 2370 mV. Operating-point guesses (.nodeset) on the open-loop copy's nodes brought the drift to 1.6 mV.
+
+Open-loop gain at the top of the summing-node span
+--------------------------------------------------
+
+With the cascoded tail and an input pair 0.6 µm long, the open-loop gain at vr + 90 mV was 66.45 dB at ss_cold, limited by the pair's output conductance. The pair is 0.9 µm long, which gives 67.95 dB there.
+
+Output common mode and start-up with long sinks
+-----------------------------------------------
+
+The second-stage sinks became twenty 2/3 units per side to lower their noise, which put about 2 pF of gate on the CMFB node against 100 fF sense and 200 fF refresh capacitors. The refresh capacitors then moved the CMFB node by about a tenth of its error each period. With a full-scale tone the output common mode at the sample read 82 mV at tt and 50 mV at ss_cold (the output common-mode row allows 30 mV), and from an all-zero start the summing nodes followed the railing outputs to 1.97 V in hold, so the summing-node switch saw 174 mV of excess stress at tt. The refresh capacitors are 22 by 22 µm (about 1 pF), which gives 4.2 mV at tt and 5.2 mV at ss_cold and brings the stress at tt to 51 mV. The average vcm current stays at 3.3 µA at tt.
