@@ -100,7 +100,13 @@ After an all-zero start the outputs rise above the input range for two periods, 
 Stress on the CMFB switches at the first track
 ----------------------------------------------
 
-In the first track after an all-zero start the CMFB node sits at 0.5 V while the booster's gate line is already at vcm + k·vdd, 2.31 V at ss_cold, so the refresh switch on that node sees 1.81 V gate to drain. In steady state the same switch sees 1.30 V. A MIM load on each booster gate line, sized for k = 0.78, moved the excess into the booster's own M5 (200 mV at ss_cold, 146 mV at ss_hot) and was taken out again. The row stays open at ss_cold.
+In the first track after an all-zero start the CMFB node sits at 0.5 V while the booster's gate line is already at vcm + k·vdd, 2.31 V at ss_cold, so the refresh switch on that node sees 1.81 V gate to drain. In steady state the same switch sees 1.30 V. Three attempts were recorded:
+
+1. A MIM load on each booster gate line, sized for k = 0.78, moved the excess into the booster's own M5 (200 mV at ss_cold, 146 mV at ss_hot) and was taken out again.
+2. C3 of the CMFB boosters at 11 by 11 µm with the booster's M6 at 2 µm gave 129 mV at ss_cold. With so wide an M6, ctop rose to vdd + vcm before M8 conducted, and M8 and M4 of the summing-node booster reached 1.75 V.
+3. C3 at 11 µm on the CMFB boosters, 15 µm on the others, and M6 at 1 µm gave 69.6 mV at ss_cold with the first OTA. At 0.6 µm cbot dipped 180 mV below vss, at 1 µm 90 mV.
+
+gate_booster now takes the side of C3 as an instance parameter (c3_width, 15 by default), so each booster's k is set where it is used. Once the bias gained its vr and cascode loads it came up more slowly, and the CMFB switch on the CMFB node reached 1.82 V at ss_cold again. C3 of the track booster of the CMFB is therefore 9.5 µm.
 
 False stress with the trapezoidal method
 ----------------------------------------
