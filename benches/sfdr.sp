@@ -6,9 +6,10 @@ klaxon-hold sfdr: full-scale tone at bin 61 of 128, two periods skipped
 
 .param period=200n p2width=96n
 .param fin={61/128/period}
+.param incm=0.9
 
-vinp vinps 0 sin(0.9 0.3 {fin})
-vinn vinns 0 sin(0.9 -0.3 {fin})
+vinp vinps 0 sin({incm} 0.3 {fin})
+vinn vinns 0 sin({incm} -0.3 {fin})
 rinp vinps vinp 100
 rinn vinns vinn 100
 
@@ -22,9 +23,16 @@ xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(voutp) v(voutn) v(p2) v(vcm)
+save v(voutp) v(voutn) v(p2) v(vcm) v(xdut.vr)
 tran 0.5n 26u 400n 1n
 wrdata sfdr.txt v(voutp) v(voutn) v(p2) v(vcm)
+
+* vr at the last sample, and how far the reset booster's draw has pulled it below its mean
+meas tran vr_sample find v(xdut.vr) at=25795n
+meas tran vr_mean avg v(xdut.vr) from=400n to=26u
+let vr_sample_v = vr_sample
+let vr_sag_mv = 1000 * (vr_mean - vr_sample)
+print vr_sample_v vr_sag_mv
 .endc
 
 .end
