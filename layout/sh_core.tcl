@@ -129,11 +129,13 @@ set fingers {
     m11b nfet 7    0.15 in       out      gate     0
     m8   pfet 5    0.15 gate     ctop     pgate    1
     m4   pfet 1    0.15 pgate    ctop     gate     1
-    m14  pfet 1    0.15 gdis     vdd      clkb     1
+    m14  pfet 4    0.15 gdis     vdd      clkb     1
 }
 
-set top_nets {vss cbot in out gate pgate gdis ctop vdd boost_on boostb}
-set bottom_nets {gate clkb clk boostb boost_on vdd pgate}
+# the gate track lies between quiet or rising nets and away from pgate and p1b,
+# which fall at turn-on and would pull the gate below vss
+set top_nets {vss in out gate cbot ctop vdd gdis boost_on boostb pgate}
+set bottom_nets {gate vdd clkb clk boost_on boostb pgate}
 
 # row
 set x 0.0
@@ -209,6 +211,18 @@ set strap [dict get [dict get $devices m11a] x]
 set island [bring_out_top $strap $c3y 14 s]
 drop_to_track $strap $island $track(ctop,top)
 lappend reach(ctop,top) $strap
+
+# cbot load beside the battery, bottom plate on cbot
+set c4x [expr {$c3x - 7.0 - 1.6 - 2.25}]
+set c4y [expr {$channeltop + 3.5 + 2.25}]
+set pad [draw_mim $c4x $c4y 4.5 s 0.9]
+set side [expr {$c4x + 1.2}]
+draw_wire metal2 0.2 $c4x $pad $side $pad
+drop_to_track $side $pad $track(cbot,top)
+lappend reach(cbot,top) $side
+set island [bring_out_top $c4x $c4y 4.5 s]
+drop_to_track $c4x $island $track(vss,top)
+lappend reach(vss,top) $c4x
 
 # clock doubler capacitors below the gate tracks
 foreach {cap top bottom under} {c1 boost_on clk m12a c2 boostb clkb m5} {

@@ -295,7 +295,7 @@ N 1850 250 1850 270 {lab=vss}
 C {devices/lab_pin.sym} 1850 270 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -220 0 0 {name=M14
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 sa=0 sb=0 sd=0
@@ -307,3 +307,10 @@ C {devices/lab_pin.sym} 2180 -220 0 0 {name=l141 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 2220 -220 0 1 {name=l142 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 -190 0 1 {name=l143 sig_type=std_logic lab=gdis}
 T {holds gdis at vdd while on, so M7 sees the boosted gate less vdd, not vin plus Vt, when the output overshoots the input range at start-up} 2260 -180 0 0 0.2 0.2 {}
+T {wide: lifts the gate through M7 as cbot rises at turn-on, so M4 and M8 see less than vdd + 0.1 V} 2260 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -40 0 0 {name=C4 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+N 1000 -70 1000 -90 {lab=vss}
+C {devices/lab_pin.sym} 1000 -90 0 1 {name=l144 sig_type=std_logic lab=vss}
+N 1000 -10 1000 10 {lab=cbot}
+C {devices/lab_pin.sym} 1000 10 0 1 {name=l145 sig_type=std_logic lab=cbot}
+T {about 47 fF, slows cbot at both edges} 960 22 0 0 0.2 0.2 {}
