@@ -117,14 +117,13 @@ set fingers {
     m12a nfet 4    0.15 cbot     vss      clkb     1
     m12b nfet 4    0.15 cbot     vss      clkb     1
     m12c nfet 4    0.15 cbot     vss      clkb     1
-    m12d nfet 4    0.15 cbot     vss      clkb     1
     m10  nfet 1.5  0.15 gdis     vss      clkb     1
     m5   nfet 4    0.15 pgate    cbot     clk      0
     m6   nfet 0.6  0.15 in       cbot     clk      0
     m13  nfet 0.42 0.5  pgate    cbot     gate     0
     m9   nfet 1.5  0.15 in       cbot     gate     0
-    m7a  nfet 3    0.15 gate     gdis     vdd      0
-    m7b  nfet 3    0.15 gate     gdis     vdd      0
+    m7a  nfet 5    0.15 gate     gdis     vdd      0
+    m7b  nfet 5    0.15 gate     gdis     vdd      0
     m11a nfet 7    0.15 out      in       gate     0
     m11b nfet 7    0.15 in       out      gate     0
     m8   pfet 5    0.15 gate     ctop     pgate    1
@@ -211,18 +210,6 @@ set strap [dict get [dict get $devices m11a] x]
 set island [bring_out_top $strap $c3y 14 s]
 drop_to_track $strap $island $track(ctop,top)
 lappend reach(ctop,top) $strap
-
-# cbot load beside the battery, bottom plate on cbot
-set c4x [expr {$c3x - 7.0 - 1.6 - 2.25}]
-set c4y [expr {$channeltop + 3.5 + 2.25}]
-set pad [draw_mim $c4x $c4y 4.5 s 0.9]
-set side [expr {$c4x + 1.2}]
-draw_wire metal2 0.2 $c4x $pad $side $pad
-drop_to_track $side $pad $track(cbot,top)
-lappend reach(cbot,top) $side
-set island [bring_out_top $c4x $c4y 4.5 s]
-drop_to_track $c4x $island $track(vss,top)
-lappend reach(vss,top) $c4x
 
 # clock doubler capacitors below the gate tracks
 foreach {cap top bottom under} {c1 boost_on clk m12a c2 boostb clkb m5} {

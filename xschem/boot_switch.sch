@@ -84,8 +84,8 @@ C {devices/lab_pin.sym} 1000 -350 0 1 {name=l24 sig_type=std_logic lab=cbot}
 T {battery, bottom plate on cbot} 960 -338 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -220 0 0 {name=M12
 L=0.15
-W=16
-nf=4
+W=12
+nf=3
 mult=1
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -99,7 +99,7 @@ N 680 -220 660 -220 {lab=clkb}
 C {devices/lab_pin.sym} 660 -220 0 0 {name=l27 sig_type=std_logic lab=clkb}
 N 720 -220 740 -220 {lab=vss}
 C {devices/lab_pin.sym} 740 -220 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {wide: cbot leads the gate down at turn-off} 660 -158 0 0 0.2 0.2 {}
+T {cbot leads the gate down at turn-off, by less than 0.1 V over vdd on M9 and M13} 660 -158 0 0 0.2 0.2 {}
 T {gate drive of M8} 1340 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M8
 L=0.15
@@ -194,7 +194,7 @@ T {weak: pgate follows cbot above vdd - Vt} 1360 22 0 0 0.2 0.2 {}
 T {gate discharge and tracking} -60 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M7
 L=0.15
-W=6
+W=10
 nf=2
 mult=1
 sa=0 sb=0 sd=0
@@ -209,7 +209,7 @@ N -20 220 -40 220 {lab=vdd}
 C {devices/lab_pin.sym} -40 220 0 0 {name=l51 sig_type=std_logic lab=vdd}
 N 20 220 40 220 {lab=vss}
 C {devices/lab_pin.sym} 40 220 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {cascode for M10} -40 282 0 0 0.2 0.2 {}
+T {cascode for M10, wide so the gate follows gdis down at turn-off} -40 282 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M10
 L=0.15
 W=1.5
@@ -308,9 +308,3 @@ C {devices/lab_pin.sym} 2220 -220 0 1 {name=l142 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 -190 0 1 {name=l143 sig_type=std_logic lab=gdis}
 T {holds gdis at vdd while on, so M7 sees the boosted gate less vdd, not vin plus Vt, when the output overshoots the input range at start-up} 2260 -180 0 0 0.2 0.2 {}
 T {wide: lifts the gate through M7 as cbot rises at turn-on, so M4 and M8 see less than vdd + 0.1 V} 2260 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -40 0 0 {name=C4 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
-N 1000 -70 1000 -90 {lab=vss}
-C {devices/lab_pin.sym} 1000 -90 0 1 {name=l144 sig_type=std_logic lab=vss}
-N 1000 -10 1000 10 {lab=cbot}
-C {devices/lab_pin.sym} 1000 10 0 1 {name=l145 sig_type=std_logic lab=cbot}
-T {about 47 fF, slows cbot at both edges} 960 22 0 0 0.2 0.2 {}
