@@ -117,23 +117,24 @@ set fingers {
     m12a nfet 4    0.15 cbot     vss      clkb     1
     m12b nfet 4    0.15 cbot     vss      clkb     1
     m12c nfet 4    0.15 cbot     vss      clkb     1
-    m12d nfet 4    0.15 cbot     vss      clkb     1
     m10  nfet 1.5  0.15 gdis     vss      clkb     1
     m5   nfet 4    0.15 pgate    cbot     clk      0
     m6   nfet 0.6  0.15 in       cbot     clk      0
     m13  nfet 0.42 0.5  pgate    cbot     gate     0
     m9   nfet 1.5  0.15 in       cbot     gate     0
-    m7a  nfet 3    0.15 gate     gdis     vdd      0
-    m7b  nfet 3    0.15 gate     gdis     vdd      0
+    m7a  nfet 5    0.15 gate     gdis     vdd      0
+    m7b  nfet 5    0.15 gate     gdis     vdd      0
     m11a nfet 7    0.15 out      in       gate     0
     m11b nfet 7    0.15 in       out      gate     0
     m8   pfet 5    0.15 gate     ctop     pgate    1
     m4   pfet 1    0.15 pgate    ctop     gate     1
-    m14  pfet 1    0.15 gdis     vdd      clkb     1
+    m14  pfet 4    0.15 gdis     vdd      clkb     1
 }
 
-set top_nets {vss cbot in out gate pgate gdis ctop vdd boost_on boostb}
-set bottom_nets {gate clkb clk boostb boost_on vdd pgate}
+# the gate track lies between quiet or rising nets and away from pgate and p1b,
+# which fall at turn-on and would pull the gate below vss
+set top_nets {vss in out gate cbot ctop vdd gdis boost_on boostb pgate}
+set bottom_nets {gate vdd clkb clk boost_on boostb pgate}
 
 # row
 set x 0.0
