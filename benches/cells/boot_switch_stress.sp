@@ -1,13 +1,14 @@
 * bootstrap stress: every capacitor from 0 V, 10 periods, inputs at both ends of the range
 .include corner.inc
 .options method=gear reltol=1e-4
-.param vcm=0.9
+.param vcm=0.9 vr=1.05
 
 .include ../../build/xschem/boot_switch.spice
 .include ../../build/xschem/flip_switches.spice
 
 vdd vdd 0 {vsup}
 vcm vcm 0 {vcm}
+vvr vr 0 {vr}
 
 * phases, period 200 ns, 1 ns edges
 vp1 p1 0 pulse(0 {vsup} 0 1n 1n 96n 200n)
@@ -28,15 +29,15 @@ chi outhi 0 2p
 * flip switches from outputs at the range ends into 2 pF, reset switches on the booster
 voutp outp 0 1.2
 voutn outn 0 0.6
-xflip vdd 0 p2 p2b p1e p1eb vcm outp outn botp botn topp topn flip_switches
+xflip vdd 0 p2 p2b p1e p1eb vcm outp outn botp botn topp topn vr vr flip_switches
 cbotp botp 0 2p
 cbotn botn 0 2p
 ctopp topp 0 2p
 ctopn topn 0 2p
 
 .control
-save vdd vcm p1 p1b p1e p1eb p2 p2b inlo inhi outlo outhi outp outn botp botn topp topn
-+ xlo.gate xhi.gate xflip.xflipp.gate xflip.xflipn.gate xflip.reset_gate
+save vdd vcm vr p1 p1b p1e p1eb p2 p2b inlo inhi outlo outhi outp outn botp botn topp topn
++ xlo.gate xhi.gate xflip.xflipp.gate xflip.xflipn.gate xflip.reset_gate xflip.short_gate
 + xlo.boostb xlo.boost_on xlo.ctop xlo.cbot xlo.pgate xlo.gdis
 + xhi.boostb xhi.boost_on xhi.ctop xhi.cbot xhi.pgate xhi.gdis
 + xflip.xflipp.boostb xflip.xflipp.boost_on xflip.xflipp.ctop xflip.xflipp.cbot xflip.xflipp.pgate xflip.xflipp.gdis
@@ -49,7 +50,7 @@ let vsup = vecmax(v(vdd))
 
 * per device, the peak of |Vgs|, |Vgd| and |Vds| in each bootstrap cell
 set cells = ( xlo xhi xflip.xflipp xflip.xflipn xflip.xreset )
-set ins = ( inlo inhi outp outn vcm )
+set ins = ( inlo inhi outp outn vr )
 set outs = ( outlo outhi botp botn 0 )
 set clks = ( p1 p1 p2 p2 p1e )
 set clkbs = ( p1b p1b p2b p2b p1eb )
@@ -84,9 +85,9 @@ foreach x $cells
 end
 
 * switches on the booster's gate line
-let mtopp = peak(v(topp), v(xflip.reset_gate), v(vcm))
-let mtopn = peak(v(topn), v(xflip.reset_gate), v(vcm))
-let mshort = peak(v(outp), v(xflip.reset_gate), v(outn))
+let mtopp = peak(v(topp), v(xflip.reset_gate), v(vr))
+let mtopn = peak(v(topn), v(xflip.reset_gate), v(vr))
+let mshort = peak(v(outp), v(xflip.short_gate), v(outn))
 
 echo "peak device voltage in mV, limit vdd + 100 mV"
 echo "device  in_0.6  in_1.2  flip_1.2  flip_0.6  booster (no M11)"

@@ -2,6 +2,8 @@
 .include corner.inc
 .options method=gear reltol=1e-4
 .param vcm=0.9 ripple=0.05
+* vr above its highest level over the corners, where the reset switch has the least drive
+.param vr=1.1
 
 .include ../../build/xschem/boot_switch.spice
 .include ../../build/xschem/flip_switches.spice
@@ -34,9 +36,10 @@ voutp outp 0 {levelp}
 voutn outn 0 {leveln}
 vbotp botp 0 {levelp + 0.01}
 vbotn botn 0 {leveln + 0.01}
-vtopp topp 0 {vcm + 0.01}
-vtopn topn 0 {vcm + 0.01}
-x1 vdd 0 on onb on onb vcm outp outn botp botn topp topn flip_switches
+vtopp topp 0 {vr + 0.01}
+vtopn topn 0 {vr + 0.01}
+vvr vrlevel 0 {vr}
+x1 vdd 0 on onb on onb vcm outp outn botp botn topp topn vrlevel vrlevel flip_switches
 .ends
 xf0 vdd vcm on onb flip levelp=0.6 leveln=0.7
 xf1 vdd vcm on onb flip levelp=0.8 leveln=0.9
@@ -83,7 +86,7 @@ foreach side xf0.vbotp xf0.vbotn xf1.vbotp xf1.vbotn xf2.vbotp xf2.vbotn xf3.vbo
   let k = k + 1
 end
 let worst_sum = ohms(0.01, i(v.xf0.vtopp), window)
-echo "summing   vcm       $&worst_sum   200"
+echo "summing   vr        $&worst_sum   200"
 let worst_short = ohms(0.6, i(v.xf3.voutp), window)
 echo "short     vcm+-0.3  $&worst_short   500"
 let swing = abs(ohms(0.01, i(v.xflo.vtopp), window) - ohms(0.01, i(v.xfhi.vtopp), window))
