@@ -22,7 +22,8 @@ test:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/sh_core.toml
 	signoff run signoff/klaxon_hold.toml
 
 clean:
