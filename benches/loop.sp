@@ -69,9 +69,11 @@ rspan_cm nspan_cm nspan_cslow 1g noisy=0
 cspan_cm nspan_cslow 0 1u
 bspan_cmfb spancmfb 0 v = v(nspan_cslow)
 
-* starting guesses for the operating points, which fail without them at ss_cold
-.nodeset v(voutp)=0.9 v(voutn)=0.9 v(otaoutp)=0.9 v(otaoutn)=0.9 v(xota.x1n)=0.6 v(xota.x1p)=0.6
-.nodeset v(spanoutp)=0.9 v(spanoutn)=0.9 v(xspan.x1n)=0.6 v(xspan.x1p)=0.6 v(spancmfb)=0.8 v(cmfb)=0.8
+* starting guesses and finer gmin and source steps for the operating points, which at ss_cold
+* otherwise fall back to a transient operating point with the clocks at their time-zero levels
+.nodeset v(voutp)=0.9 v(voutn)=0.9 v(otaoutp)=0.9 v(otaoutn)=0.9 v(xota.x1n)=0.55 v(xota.x1p)=0.55
+.nodeset v(spanoutp)=0.9 v(spanoutn)=0.9 v(xspan.x1n)=0.55 v(xspan.x1p)=0.55 v(spancmfb)=0.92 v(cmfb)=0.92
+.option itl1=500 gminsteps=50 srcsteps=50
 
 .control
 * hold state of the transient at 195 ns, midscale input
