@@ -69,11 +69,14 @@ rspan_cm nspan_cm nspan_cslow 1g noisy=0
 cspan_cm nspan_cslow 0 1u
 bspan_cmfb spancmfb 0 v = v(nspan_cslow)
 
-* starting guesses and finer gmin and source steps for the operating points, which at ss_cold
-* otherwise fall back to a transient operating point with the clocks at their time-zero levels
+* starting guesses, the bias's among them, and more iterations for the operating points, which at
+* ss_cold otherwise fall back to a transient operating point with the clocks at their time-zero levels
 .nodeset v(voutp)=0.9 v(voutn)=0.9 v(otaoutp)=0.9 v(otaoutn)=0.9 v(xota.x1n)=0.55 v(xota.x1p)=0.55
 .nodeset v(spanoutp)=0.9 v(spanoutn)=0.9 v(xspan.x1n)=0.55 v(xspan.x1p)=0.55 v(spancmfb)=0.92 v(cmfb)=0.92
-.option itl1=500 gminsteps=50 srcsteps=50
+.nodeset v(nbias)=0.71 v(ncas)=0.83 v(pcas)=0.37 v(vr)=1.01 v(vrb)=1.0 v(vbcm)=0.93 v(xbias.pbias)=0.45
+.nodeset v(xbias.src)=0.048 v(xbias.casrc)=0.106 v(xbias.vrsrc)=0.274 v(xbias.vrbsrc)=0.264 v(xbias.reptail)=0.108
+.nodeset v(xbias.rep1)=0.544
+.option itl1=500
 
 .control
 * hold state of the transient at 195 ns, midscale input
@@ -154,6 +157,19 @@ let vr_v = v(vr)
 let summing_cm_v = (v(topp) + v(topn)) / 2
 print vr_v summing_cm_v
 
+* small-signal parameters of the hold state, which the error budget reads
+let gm_pair = @m.xota.xm1.msky130_fd_pr__nfet_01v8[gm]
+let id_pair = @m.xota.xm1.msky130_fd_pr__nfet_01v8[id]
+let gm_load = @m.xota.xm3.msky130_fd_pr__pfet_01v8[gm]
+let gds_load = @m.xota.xm3.msky130_fd_pr__pfet_01v8[gds]
+let gm_cascode = @m.xota.xm13.msky130_fd_pr__pfet_01v8[gm]
+let gm_second = @m.xota.xm6.msky130_fd_pr__pfet_01v8[gm]
+let id_second = @m.xota.xm6.msky130_fd_pr__pfet_01v8[id]
+let gm_sink = @m.xota.xm8.msky130_fd_pr__nfet_01v8[gm]
+let r_zero = @r.xota.xr3.rbody[resistance] + @r.xota.xr3.rhead[resistance]
+let r_flip = 1 / @m.xflip.xflipp.xm11.msky130_fd_pr__nfet_01v8[gds]
+print gm_pair id_pair gm_load gds_load gm_cascode gm_second id_second gm_sink r_zero r_flip > hold_op.txt
+
 * open-loop gain and inner common-mode gain at both ends of the summing-node span
 alterparam span = -0.09
 alterparam dm_a = 1
@@ -226,6 +242,7 @@ let cm_inner_high = $cm_gain_high * beta
 let aol_low_db = $aol_low
 let aol_high_db = $aol_high
 print beta cm_inner_low cm_inner_high aol_low_db aol_high_db
+print beta >> hold_op.txt
 
 * margins read here for design work only
 let mag_dm = abs(loop_dm)

@@ -25,9 +25,13 @@ tran 10n 21u 0 20n
 meas tran iref avg i(vmeter) from=19u to=21u
 let iref_ua = 1e6 * iref
 print iref_ua
+* time from the end of the ramp until the reference current last rises through 90% of its final value
 let target = 0.9 * iref
-meas tran up when i(vmeter)=target cross=1
-let bias_up_us = 1e6 * up
+meas tran up when i(vmeter)=target rise=last
+let bias_up_us = 1e6 * (up - 1u)
+if bias_up_us < 0
+  let bias_up_us = 0
+end
 meas tran vr_v find v(vr) at=20u
 meas tran vbcm_v find v(vbcm) at=20u
 print bias_up_us vr_v vbcm_v

@@ -11,14 +11,7 @@ DESIGN = {
     "cs": 2.0e-12,            # sampling capacitor per side, MIM
     "cp": 0.3e-12,            # summing node, OTA input and wires
     "cc": 6.0e-12,            # Miller capacitor per side, MIM
-    "cout": 2.5e-12,          # load in hold, the 2 pF MIM of the converter and the CMFB
     "gm1": 1.75e-3,           # input pair at tt
-    "gamma": 0.83,            # channel noise factor of the output devices
-    # closed-loop noise bandwidth of the first stage against beta wu / 4, which the Rz zero widens
-    "hold_bandwidth": 3.9,
-    "gm3_gm1": 0.27,          # loads against the input pair, weighted by their share of the bandwidth
-    "gm8_gm6": 0.74,          # sinks against the second stage
-    "rz_gm6": 0.58,           # Rz with its contact heads, times gm6
     "r_flip": 100.0,          # flip switch at ss_cold, 85 to 98 ohm
     "other_noise": 10e-6,     # CMFB, bias, vr and resets
     "tail_tt": 139e-6,
@@ -38,9 +31,28 @@ DESIGN = {
     "ota_cm_spur_dbfs": -68.0,
 }
 
+# hold state at ff_cold and 85 C, as the loop testbench prints it (hold_op.txt, loop.txt)
+HOLD = {
+    "gm_pair": 1.47e-3,
+    "id_pair": 70e-6,
+    "gm_load": 0.55e-3,
+    "gm_second": 3.3e-3,
+    "gm_sink": 1.6e-3,
+    "r_zero": 210.0,
+    "r_flip": 95.0,
+    "beta": 0.92,
+    "crossover": 30e6,
+    "margin": 75.0,
+}
+
+# channel noise factor of a saturated device in strong inversion; the input pair, in weak
+# inversion, is given the shot noise of its drain current instead
+GAMMA = 2 / 3
+
 SPECIFICATION = {"noise": 150e-6, "settle": 80e-9, "distortion_dbc": -66.0, "spur_dbfs": -60.0}
 
 BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602177e-19
 NOISE_KELVIN = 273.15 + 85
 
 # cap_mim_m3_1 area capacitance in F/um^2 and edge growth dw in um per cap corner,
@@ -85,20 +97,79 @@ def capacitor_pair(path):
     return min(groups[:2], key=lambda group: group["nom"])
 
 
-def sampled_charge(cs, cp, kelvin=NOISE_KELVIN):
-    return math.sqrt(2 * BOLTZMANN * kelvin * (cs + cp) / cs**2)
+def across_cs(cs, kelvin=NOISE_KELVIN):
+    """Differential kT/C across the sampling capacitors in track, as the noise testbench reads it."""
+    return math.sqrt(2 * BOLTZMANN * kelvin / cs)
 
 
-def ota_first_stage(beta, cc, factor=1.0, kelvin=NOISE_KELVIN):
-    return math.sqrt(2 * BOLTZMANN * kelvin * factor / (beta * cc))
+def equivalent_loop(crossover, margin):
+    """Gain-bandwidth and second pole, in rad/s, of the two-pole loop with this crossover and margin."""
+    if not 0 < margin < 90:
+        raise MeasurementError(f"a phase margin of {margin:.1f} degrees has no two-pole equivalent")
+    omega = 2 * math.pi * crossover
+    phase = math.radians(margin)
+    return omega / math.sin(phase), omega * math.tan(phase)
 
 
-def ota_second_stage(cout, factor=1.0, kelvin=NOISE_KELVIN):
-    return math.sqrt(2 * BOLTZMANN * kelvin * factor / cout)
+def hold_terms(hold, kelvin=NOISE_KELVIN):
+    """Differential noise in hold of each group of devices, in V rms.
+
+    The closed loop 1/(1 + s/wt + s^2/(wt w2)) has a noise bandwidth of wt/4, which carries the
+    first stage's input noise to the output with a gain of 1/beta. A noise source at the gate of
+    the second stage, divided by the first stage's gain gm1/(s Cc), sees the band-pass form of the
+    same loop, whose noise bandwidth is w2/4. A switch in the feedback path sees wt/4 at unity gain.
+    """
+    four_kt = 4 * BOLTZMANN * kelvin
+    omega_t, omega_2 = equivalent_loop(hold["crossover"], hold["margin"])
+    beta, gm1, gm6 = hold["beta"], hold["gm_pair"], hold["gm_second"]
+    first = omega_t / 4 / beta ** 2
+    second = omega_2 / 4
+    pair = 2 * ELECTRON * hold["id_pair"] / gm1 ** 2
+    load = four_kt * GAMMA * hold["gm_load"] / gm1 ** 2
+    output = four_kt * GAMMA / gm6
+    sink = four_kt * GAMMA * hold["gm_sink"] / gm6 ** 2
+    zero = four_kt * hold["r_zero"]
+    flip = four_kt * hold["r_flip"] * omega_t / 4
+    # two sides of every group
+    return {"OTA input pair": math.sqrt(2 * pair * first),
+            "OTA loads": math.sqrt(2 * load * first),
+            "OTA tail and cascodes, common mode": 0.0,
+            "OTA second stage": math.sqrt(2 * output * second),
+            "OTA sinks": math.sqrt(2 * sink * second),
+            "OTA Rz": math.sqrt(2 * zero * second),
+            "flip switches": math.sqrt(2 * flip)}
 
 
-def flip_switches(resistance, omega_unity, kelvin=NOISE_KELVIN):
-    return math.sqrt(2 * BOLTZMANN * kelvin * resistance * omega_unity)
+def read_values(path, names):
+    """The named values of an ngspice print of name = value lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, equals, word = line.partition("=")
+        if not equals:
+            continue
+        try:
+            values[name.strip()] = float(word)
+        except ValueError:
+            raise MeasurementError(f"{path}: {line.strip()!r} is garbled") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def read_hold(folder):
+    """The hold state of a loop testbench run: its operating point and its differential margin."""
+    from klaxon.loop import margin, read_loop
+
+    folder = Path(folder)
+    names = [name for name in HOLD if name not in ("crossover", "margin")]
+    hold = read_values(folder / "hold_op.txt", names)
+    frequency, gains = read_loop(folder / "loop.txt")
+    hold["margin"], hold["crossover"] = margin(frequency, gains["loop_dm"], "loop_dm")
+    return hold
 
 
 def quadrature(*terms):
@@ -153,25 +224,17 @@ def capacitors(netlists):
     return found, sources
 
 
-def budget(design=DESIGN, caps=None):
+def budget(design=DESIGN, caps=None, hold=None):
     """Each error share with its total against the specification."""
     if caps is None:
         caps = {name: {corner: design[name] * mim_scale(corner) for corner in MIM} for name in ("cs", "cc")}
     sections = []
 
-    cs, cc = caps["cs"]["low"], caps["cc"]["low"]
-    beta = feedback_factor(cs, design["cp"])
-    omega = 2 * math.pi * unity_gain_hz(design["gm1"], cc)
-    cout, first, gamma = design["cout"] * mim_scale("low"), design["hold_bandwidth"], design["gamma"]
-    noise = [("sampled charge", sampled_charge(cs, design["cp"])),
-             ("OTA input pair", ota_first_stage(beta, cc, first)),
-             ("OTA loads", ota_first_stage(beta, cc, first * design["gm3_gm1"])),
-             ("OTA tail and cascodes, common mode", 0.0),
-             ("OTA second stage", ota_second_stage(cout, gamma)),
-             ("OTA sinks", ota_second_stage(cout, gamma * design["gm8_gm6"])),
-             ("OTA Rz", ota_second_stage(cout, design["rz_gm6"])),
-             (f"flip switches at {design['r_flip']:g} ohm", flip_switches(design["r_flip"], omega)),
-             ("CMFB, bias, vr, resets", design["other_noise"])]
+    if hold is None:
+        hold = HOLD
+    noise = [("charge across Cs in track", across_cs(caps["cs"]["low"]))]
+    noise += list(hold_terms(hold).items())
+    noise += [("CMFB, bias, vr, resets", design["other_noise"])]
     total = quadrature(*(value for _, value in noise))
     sections.append(("noise at 85 C, MIM low", "uV rms", 1e6, noise, ("total", total), SPECIFICATION["noise"]))
 
@@ -217,11 +280,14 @@ def table(sections):
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m klaxon.budget")
     parser.add_argument("--netlists", default="build/xschem", help="folder of the built cell netlists")
+    parser.add_argument("--hold", help="run folder of the loop testbench (hold_op.txt and loop.txt) for the OTA terms")
     options = parser.parse_args(arguments)
 
     caps, sources = capacitors(options.netlists)
-    lines, misses = table(budget(DESIGN, caps))
-    lines += [f"Cs from {sources['cs']}, Cc from {sources['cc']}"]
+    hold = read_hold(options.hold) if options.hold else HOLD
+    lines, misses = table(budget(DESIGN, caps, hold))
+    lines += [f"Cs from {sources['cs']}, Cc from {sources['cc']}, "
+              f"hold state from {options.hold or 'the design table'}"]
     if misses:
         for line in lines:
             print(line)

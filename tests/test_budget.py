@@ -15,21 +15,81 @@ ROOT = Path(__file__).parents[1]
 
 # the values of the plan's error budget, which the equations must reproduce
 PLAN = dict(model.DESIGN, cc=3.0e-12, gm1=0.66e-3, r_flip=500.0, tail_tt=120e-6, tail_ss_cold=60e-6, r_sum=200.0,
-            r_input=150.0, gamma=1.0, hold_bandwidth=1.0, gm3_gm1=0.0, gm8_gm6=0.0, rz_gm6=0.0, other_noise=40e-6)
+            r_input=150.0, other_noise=40e-6)
+KT = model.BOLTZMANN * model.NOISE_KELVIN
 CASE = ROOT / "tests" / "cases" / "budget"
 CARDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous"
 
 
 def test_kt_over_c_of_2_pf_at_85_c():
     # 2 x 1.380649e-23 x 358.15 / 2 pF = 4.945e-9 V^2, so 70.3 uV rms
-    assert model.sampled_charge(2e-12, 0, 358.15) == pytest.approx(70.32e-6, abs=0.05e-6)
-    assert model.ota_second_stage(2e-12) == pytest.approx(70.32e-6, abs=0.05e-6)
-    assert model.sampled_charge(2e-12, 2e-12) == pytest.approx(70.32e-6 * math.sqrt(2), abs=0.05e-6)
+    assert model.across_cs(2e-12, 358.15) == pytest.approx(70.32e-6, abs=0.05e-6)
+    assert model.across_cs(1e-12) == pytest.approx(70.32e-6 * math.sqrt(2), abs=0.05e-6)
+
+
+def test_equivalent_loop_by_hand():
+    # 30 MHz at 60 degrees: wt = 1.885e8 / sin 60 = 2.177e8 and w2 = 1.885e8 x tan 60 = 3.265e8 rad/s
+    omega_t, omega_2 = model.equivalent_loop(30e6, 60)
+    assert omega_t == pytest.approx(2.1766e8, rel=1e-4)
+    assert omega_2 == pytest.approx(3.2648e8, rel=1e-4)
+    # and the loop wt / (s (1 + s / w2)) has exactly that magnitude and phase at 30 MHz
+    s = 2j * math.pi * 30e6
+    gain = omega_t / (s * (1 + s / omega_2))
+    assert abs(gain) == pytest.approx(1, rel=1e-9)
+    assert 180 + math.degrees(math.atan2(gain.imag, gain.real)) == pytest.approx(60)
+
+
+@pytest.mark.parametrize("margin", [0, 90, 100])
+def test_margin_without_two_pole_equivalent_fails(margin):
+    with pytest.raises(MeasurementError, match="two-pole"):
+        model.equivalent_loop(30e6, margin)
+
+
+def hold_state(beta=0.9, gm1=1e-3, cc=5e-12, margin=60.0, **values):
+    """A hold state whose loop crosses where beta gm1 / Cc puts a two-pole loop of this margin."""
+    omega_t = beta * gm1 / cc
+    crossover = omega_t * math.sin(math.radians(margin)) / (2 * math.pi)
+    # drain current whose shot noise 2qI equals 4kT (2/3) gm
+    state = dict(gm_pair=gm1, id_pair=2 * KT * model.GAMMA * gm1 / model.ELECTRON, gm_load=0.0,
+                 gm_second=4e-3, gm_sink=0.0, r_zero=0.0, r_flip=0.0, beta=beta, crossover=crossover, margin=margin)
+    state.update(values)
+    return state
+
+
+def test_first_stage_is_2kt_over_beta_cc():
+    # the input pair of a two-pole loop gives 2kT gamma / (beta Cc) whatever the margin
+    for margin in (45, 60, 75):
+        terms = model.hold_terms(hold_state(margin=margin))
+        assert terms["OTA input pair"] == pytest.approx(math.sqrt(2 * KT * model.GAMMA / (0.9 * 5e-12)), rel=1e-9)
+        assert terms["OTA loads"] == 0
+
+
+def test_loads_scale_with_gm_ratio():
+    base = model.hold_terms(hold_state())["OTA input pair"]
+    terms = model.hold_terms(hold_state(gm_load=0.5e-3))
+    assert terms["OTA loads"] ** 2 == pytest.approx(0.5 * base ** 2, rel=1e-9)
+
+
+def test_second_stage_is_kt_over_cout():
+    # with the second pole at gm6 / Cout the second stage gives 2kT gamma / Cout, and the sinks gm8/gm6 of it
+    cout, gm6 = 2e-12, 4e-3
+    omega_2 = gm6 / cout
+    crossover = 30e6
+    margin = math.degrees(math.atan(omega_2 / (2 * math.pi * crossover)))
+    terms = model.hold_terms(hold_state(crossover=crossover, margin=margin, gm_sink=2e-3, r_zero=150.0, r_flip=100.0))
+    assert terms["OTA second stage"] == pytest.approx(math.sqrt(2 * KT * model.GAMMA / cout), rel=1e-9)
+    assert terms["OTA sinks"] ** 2 == pytest.approx(0.5 * terms["OTA second stage"] ** 2, rel=1e-9)
+    # Rz is 4kT Rz at the gate of the second stage: 2kT Rz gm6 / Cout
+    assert terms["OTA Rz"] == pytest.approx(math.sqrt(2 * KT * 150.0 * gm6 / cout), rel=1e-9)
+    # a flip switch sees wt / 4 at unity gain: 2kT R wt
+    omega_t, _ = model.equivalent_loop(crossover, margin)
+    assert terms["flip switches"] == pytest.approx(math.sqrt(2 * KT * 100.0 * omega_t), rel=1e-9)
 
 
 def test_flip_switch_noise_by_hand():
-    # 2kT R wu with 500 ohm and 2 pi 30 MHz at 85 C: 9.889e-21 x 500 x 1.885e8 = 9.32e-10 V^2, so 30.5 uV
-    assert model.flip_switches(500, 2 * math.pi * 30e6) == pytest.approx(30.53e-6, abs=0.05e-6)
+    # 2kT R wt with 500 ohm and 2 pi 30 MHz at 85 C: 9.889e-21 x 500 x 1.885e8 = 9.32e-10 V^2, so 30.5 uV
+    terms = model.hold_terms(hold_state(r_flip=500.0, crossover=30e6, margin=89.999))
+    assert terms["flip switches"] == pytest.approx(30.53e-6, abs=0.05e-6)
 
 
 def test_settling_terms_by_hand():

@@ -429,8 +429,8 @@ C {lab_pin.sym} 340 1100 0 1 {name=l98 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1130 0 1 {name=l99 sig_type=std_logic lab=vbcm}
 T {second-stage unit} 360 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1100 0 0 {name=M24
-W=2
-L=3
+W=1
+L=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 30 0 1 {name=l4 sig_type=std_logic lab=sp}
-T {input pair, 7 units of 14/0.6 at iref each, weak inversion} 40 40 0 0 0.2 0.2 {}
+T {input pair, 7 units of 14/0.9, weak inversion; 0.9 long for the gain at the top of the span at ss_cold} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M2
 W=98
 L=0.9
@@ -224,8 +224,8 @@ C {lab_pin.sym} 980 440 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 470 0 1 {name=l50 sig_type=std_logic lab=outn}
 T {second stage} 1000 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 440 0 0 {name=M8
-W=40
-L=3
+W=20
+L=1.5
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -240,10 +240,10 @@ C {lab_pin.sym} 1300 410 0 1 {name=l51 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1260 440 0 0 {name=l52 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1300 440 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 470 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {sink, cmfb input, 20 units of 2/3; long for a low gm8 against gm6 and a gate near vcm} 1320 480 0 0 0.2 0.2 {}
+T {sink, cmfb input, 20 units of 1/1.5; low w/l for a low gm8 against gm6, short so the gate area does not swamp the cmfb sense capacitors} 1320 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M9
-W=40
-L=3
+W=20
+L=1.5
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
