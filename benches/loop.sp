@@ -69,6 +69,29 @@ rspan_cm nspan_cm nspan_cslow 1g noisy=0
 cspan_cm nspan_cslow 0 1u
 bspan_cmfb spancmfb 0 v = v(nspan_cslow)
 
+* single devices at the hold bias of the OTA's own, source at ground, whose drain noise the error
+* budget reads through a noiseless 1 ohm transresistance
+vg_pair ng_pair 0 0
+vd_pair nd_pair 0 0
+vb_pair nb_pair 0 0
+xpair_alone nd_pair ng_pair 0 nb_pair sky130_fd_pr__nfet_01v8 w=98 l=0.9 nf=7
+hpair_noise nsid_pair 0 vd_pair 1
+vg_load ng_load 0 0
+vd_load nd_load 0 0
+vb_load nb_load 0 0
+xload_alone nd_load ng_load 0 nb_load sky130_fd_pr__pfet_01v8 w=98 l=0.25 nf=7
+hload_noise nsid_load 0 vd_load 1
+vg_second ng_second 0 0
+vd_second nd_second 0 0
+vb_second nb_second 0 0
+xsecond_alone nd_second ng_second 0 nb_second sky130_fd_pr__pfet_01v8 w=280 l=0.25 nf=20
+hsecond_noise nsid_second 0 vd_second 1
+vg_sink ng_sink 0 0
+vd_sink nd_sink 0 0
+vb_sink nb_sink 0 0
+xsink_alone nd_sink ng_sink 0 nb_sink sky130_fd_pr__nfet_01v8 w=20 l=1.5 nf=20
+hsink_noise nsid_sink 0 vd_sink 1
+
 * starting guesses, the bias's among them, and more iterations for the operating points, which at
 * ss_cold otherwise fall back to a transient operating point with the clocks at their time-zero levels
 .nodeset v(voutp)=0.9 v(voutn)=0.9 v(otaoutp)=0.9 v(otaoutn)=0.9 v(xota.x1n)=0.55 v(xota.x1p)=0.55
@@ -169,6 +192,64 @@ let gm_sink = @m.xota.xm8.msky130_fd_pr__nfet_01v8[gm]
 let r_zero = @r.xota.xr3.rbody[resistance] + @r.xota.xr3.rhead[resistance]
 let r_flip = 1 / @m.xflip.xflipp.xm11.msky130_fd_pr__nfet_01v8[gds]
 print gm_pair id_pair gm_load gds_load gm_cascode gm_second id_second gm_sink r_zero r_flip > hold_op.txt
+
+* drain noise of each single device at its OTA twin's bias, at 1 kHz and in the thermal floor at 10 MHz
+let value = @m.xota.xm1.msky130_fd_pr__nfet_01v8[vgs]
+alter vg_pair dc = $&value
+let value = @m.xota.xm1.msky130_fd_pr__nfet_01v8[vds]
+alter vd_pair dc = $&value
+let value = @m.xota.xm1.msky130_fd_pr__nfet_01v8[vbs]
+alter vb_pair dc = $&value
+let value = @m.xota.xm3.msky130_fd_pr__pfet_01v8[vgs]
+alter vg_load dc = $&value
+let value = @m.xota.xm3.msky130_fd_pr__pfet_01v8[vds]
+alter vd_load dc = $&value
+let value = @m.xota.xm3.msky130_fd_pr__pfet_01v8[vbs]
+alter vb_load dc = $&value
+let value = @m.xota.xm6.msky130_fd_pr__pfet_01v8[vgs]
+alter vg_second dc = $&value
+let value = @m.xota.xm6.msky130_fd_pr__pfet_01v8[vds]
+alter vd_second dc = $&value
+let value = @m.xota.xm6.msky130_fd_pr__pfet_01v8[vbs]
+alter vb_second dc = $&value
+let value = @m.xota.xm8.msky130_fd_pr__nfet_01v8[vgs]
+alter vg_sink dc = $&value
+let value = @m.xota.xm8.msky130_fd_pr__nfet_01v8[vds]
+alter vd_sink dc = $&value
+let value = @m.xota.xm8.msky130_fd_pr__nfet_01v8[vbs]
+alter vb_sink dc = $&value
+noise v(nsid_pair) vg_pair lin 1 1k 1k
+let value = noise1.onoise_spectrum[0] ^ 2
+set sid_pair_flicker = "$&value"
+noise v(nsid_pair) vg_pair lin 1 10meg 10meg
+let value = noise3.onoise_spectrum[0] ^ 2
+set sid_pair_thermal = "$&value"
+noise v(nsid_load) vg_load lin 1 1k 1k
+let value = noise5.onoise_spectrum[0] ^ 2
+set sid_load_flicker = "$&value"
+noise v(nsid_load) vg_load lin 1 10meg 10meg
+let value = noise7.onoise_spectrum[0] ^ 2
+set sid_load_thermal = "$&value"
+noise v(nsid_second) vg_second lin 1 1k 1k
+let value = noise9.onoise_spectrum[0] ^ 2
+set sid_second_flicker = "$&value"
+noise v(nsid_second) vg_second lin 1 10meg 10meg
+let value = noise11.onoise_spectrum[0] ^ 2
+set sid_second_thermal = "$&value"
+noise v(nsid_sink) vg_sink lin 1 1k 1k
+let value = noise13.onoise_spectrum[0] ^ 2
+set sid_sink_flicker = "$&value"
+noise v(nsid_sink) vg_sink lin 1 10meg 10meg
+let value = noise15.onoise_spectrum[0] ^ 2
+set sid_sink_thermal = "$&value"
+echo "sid_pair_flicker = $sid_pair_flicker" >> hold_op.txt
+echo "sid_pair_thermal = $sid_pair_thermal" >> hold_op.txt
+echo "sid_load_flicker = $sid_load_flicker" >> hold_op.txt
+echo "sid_load_thermal = $sid_load_thermal" >> hold_op.txt
+echo "sid_second_flicker = $sid_second_flicker" >> hold_op.txt
+echo "sid_second_thermal = $sid_second_thermal" >> hold_op.txt
+echo "sid_sink_flicker = $sid_sink_flicker" >> hold_op.txt
+echo "sid_sink_thermal = $sid_sink_thermal" >> hold_op.txt
 
 * open-loop gain and inner common-mode gain at both ends of the summing-node span
 alterparam span = -0.09

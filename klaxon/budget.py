@@ -11,6 +11,7 @@ DESIGN = {
     "cs": 2.0e-12,            # sampling capacitor per side, MIM
     "cp": 0.3e-12,            # summing node, OTA input and wires
     "cc": 6.0e-12,            # Miller capacitor per side, MIM
+    "cout": 2.5e-12,          # load in hold, the 2 pF MIM of the converter, the CMFB and Cs on its summing node
     "gm1": 1.75e-3,           # input pair at tt
     "r_flip": 100.0,          # flip switch at ss_cold, 85 to 98 ohm
     "other_noise": 10e-6,     # CMFB, bias, vr and resets
@@ -31,28 +32,28 @@ DESIGN = {
     "ota_cm_spur_dbfs": -68.0,
 }
 
-# hold state at ff_cold and 85 C, as the loop testbench prints it (hold_op.txt, loop.txt)
+# hold state at ff_cold and 85 C as the loop testbench prints it (hold_op.txt, loop.txt): the
+# operating point, the drain noise of single devices at the bias of the OTA's own (A^2/Hz at
+# 1 kHz and at 10 MHz), and the closed loop's noise bandwidth in Hz and its 1/f weight from 1 Hz
 HOLD = {
-    "gm_pair": 1.47e-3,
-    "id_pair": 70e-6,
-    "gm_load": 0.55e-3,
-    "gm_second": 3.3e-3,
-    "gm_sink": 1.6e-3,
-    "r_zero": 210.0,
-    "r_flip": 95.0,
+    "gm_pair": 1.56e-3,
+    "gm_second": 4.42e-3,
+    "r_zero": 146.0,
+    "r_flip": 73.0,
     "beta": 0.92,
-    "crossover": 30e6,
-    "margin": 75.0,
+    "sid_pair_flicker": 0.0,
+    "sid_pair_thermal": 0.0,
+    "sid_load_flicker": 0.0,
+    "sid_load_thermal": 0.0,
+    "sid_second_thermal": 0.0,
+    "sid_sink_thermal": 0.0,
+    "bandwidth": 68.6e6,
+    "log_bandwidth": 17.5,
 }
-
-# channel noise factor of a saturated device in strong inversion; the input pair, in weak
-# inversion, is given the shot noise of its drain current instead
-GAMMA = 2 / 3
 
 SPECIFICATION = {"noise": 150e-6, "settle": 80e-9, "distortion_dbc": -66.0, "spur_dbfs": -60.0}
 
 BOLTZMANN = 1.380649e-23
-ELECTRON = 1.602177e-19
 NOISE_KELVIN = 273.15 + 85
 
 # cap_mim_m3_1 area capacitance in F/um^2 and edge growth dw in um per cap corner,
@@ -102,42 +103,56 @@ def across_cs(cs, kelvin=NOISE_KELVIN):
     return math.sqrt(2 * BOLTZMANN * kelvin / cs)
 
 
-def equivalent_loop(crossover, margin):
-    """Gain-bandwidth and second pole, in rad/s, of the two-pole loop with this crossover and margin."""
-    if not 0 < margin < 90:
-        raise MeasurementError(f"a phase margin of {margin:.1f} degrees has no two-pole equivalent")
-    omega = 2 * math.pi * crossover
-    phase = math.radians(margin)
-    return omega / math.sin(phase), omega * math.tan(phase)
+def closed_loop_bandwidth(frequency, gain, lowest=1.0):
+    """Noise bandwidth in Hz of the closed loop T/(1 + T), and the integral of its power over f from
+    the lowest frequency, which weights a 1/f density; below the grid the response is held at its
+    first value."""
+    import numpy as np
+
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=complex)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] < lowest:
+        raise MeasurementError(f"the loop gain needs a rising grid of at least two frequencies from {lowest:g} Hz up")
+    if abs(gain[-1]) > 0.1:
+        raise MeasurementError(f"the loop gain is still {abs(gain[-1]):.3g} at {frequency[-1]:.4g} Hz, "
+                               f"so its closed-loop bandwidth is cut short")
+    response = np.abs(gain / (1 + gain)) ** 2
+
+    def area(values, grid):
+        return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
+
+    below = response[0] * (frequency[0] - lowest)
+    log_below = response[0] * math.log(frequency[0] / lowest)
+    return below + area(response, frequency), log_below + area(response / frequency, frequency)
 
 
-def hold_terms(hold, kelvin=NOISE_KELVIN):
+def hold_terms(hold, cout, kelvin=NOISE_KELVIN):
     """Differential noise in hold of each group of devices, in V rms.
 
-    The closed loop 1/(1 + s/wt + s^2/(wt w2)) has a noise bandwidth of wt/4, which carries the
-    first stage's input noise to the output with a gain of 1/beta. A noise source at the gate of
-    the second stage, divided by the first stage's gain gm1/(s Cc), sees the band-pass form of the
-    same loop, whose noise bandwidth is w2/4. A switch in the feedback path sees wt/4 at unity gain.
+    A drain noise of S(f) = S_thermal + (S_1k - S_thermal) 1 kHz / f is read from single devices at
+    the OTA's bias. The first stage's input noise S/gm1^2 reaches the output with a gain of 1/beta
+    through the closed loop, whose noise bandwidth comes from the loop gain itself (wt/4 for a
+    two-pole loop). A noise source at the gate of the second stage, divided by the first stage's
+    gain gm1/(s Cc), sees the band-pass form of the loop, whose noise bandwidth is w2/4 with
+    w2 = gm6/Cout; its flicker is held down by the first stage's gain. A switch in the feedback path
+    sees the closed loop at unity gain.
     """
     four_kt = 4 * BOLTZMANN * kelvin
-    omega_t, omega_2 = equivalent_loop(hold["crossover"], hold["margin"])
     beta, gm1, gm6 = hold["beta"], hold["gm_pair"], hold["gm_second"]
-    first = omega_t / 4 / beta ** 2
-    second = omega_2 / 4
-    pair = 2 * ELECTRON * hold["id_pair"] / gm1 ** 2
-    load = four_kt * GAMMA * hold["gm_load"] / gm1 ** 2
-    output = four_kt * GAMMA / gm6
-    sink = four_kt * GAMMA * hold["gm_sink"] / gm6 ** 2
-    zero = four_kt * hold["r_zero"]
-    flip = four_kt * hold["r_flip"] * omega_t / 4
+    second = gm6 / cout / 4
+
+    def first_stage(device):
+        thermal = hold[f"sid_{device}_thermal"]
+        flicker = max(hold[f"sid_{device}_flicker"] - thermal, 0.0) * 1e3
+        return (thermal * hold["bandwidth"] + flicker * hold["log_bandwidth"]) / (gm1 * beta) ** 2
+
     # two sides of every group
-    return {"OTA input pair": math.sqrt(2 * pair * first),
-            "OTA loads": math.sqrt(2 * load * first),
+    return {"OTA input pair": math.sqrt(2 * first_stage("pair")),
+            "OTA loads": math.sqrt(2 * first_stage("load")),
             "OTA tail and cascodes, common mode": 0.0,
-            "OTA second stage": math.sqrt(2 * output * second),
-            "OTA sinks": math.sqrt(2 * sink * second),
-            "OTA Rz": math.sqrt(2 * zero * second),
-            "flip switches": math.sqrt(2 * flip)}
+            "OTA second stage": math.sqrt(2 * hold["sid_second_thermal"] / gm6 ** 2 * second),
+            "OTA sinks": math.sqrt(2 * hold["sid_sink_thermal"] / gm6 ** 2 * second),
+            "OTA Rz": math.sqrt(2 * four_kt * hold["r_zero"] * second),
+            "flip switches": math.sqrt(2 * four_kt * hold["r_flip"] * hold["bandwidth"])}
 
 
 def read_values(path, names):
@@ -161,14 +176,13 @@ def read_values(path, names):
 
 
 def read_hold(folder):
-    """The hold state of a loop testbench run: its operating point and its differential margin."""
-    from klaxon.loop import margin, read_loop
+    """The hold state of a loop testbench run: its operating point, device noise and closed-loop bandwidths."""
+    from klaxon.loop import read_loop
 
     folder = Path(folder)
-    names = [name for name in HOLD if name not in ("crossover", "margin")]
-    hold = read_values(folder / "hold_op.txt", names)
+    hold = read_values(folder / "hold_op.txt", [name for name in HOLD if "bandwidth" not in name])
     frequency, gains = read_loop(folder / "loop.txt")
-    hold["margin"], hold["crossover"] = margin(frequency, gains["loop_dm"], "loop_dm")
+    hold["bandwidth"], hold["log_bandwidth"] = closed_loop_bandwidth(frequency, gains["loop_dm"])
     return hold
 
 
@@ -233,7 +247,7 @@ def budget(design=DESIGN, caps=None, hold=None):
     if hold is None:
         hold = HOLD
     noise = [("charge across Cs in track", across_cs(caps["cs"]["low"]))]
-    noise += list(hold_terms(hold).items())
+    noise += list(hold_terms(hold, design["cout"] * mim_scale("low")).items())
     noise += [("CMFB, bias, vr, resets", design["other_noise"])]
     total = quadrature(*(value for _, value in noise))
     sections.append(("noise at 85 C, MIM low", "uV rms", 1e6, noise, ("total", total), SPECIFICATION["noise"]))

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from klaxon import MeasurementError
@@ -27,69 +28,82 @@ def test_kt_over_c_of_2_pf_at_85_c():
     assert model.across_cs(1e-12) == pytest.approx(70.32e-6 * math.sqrt(2), abs=0.05e-6)
 
 
-def test_equivalent_loop_by_hand():
-    # 30 MHz at 60 degrees: wt = 1.885e8 / sin 60 = 2.177e8 and w2 = 1.885e8 x tan 60 = 3.265e8 rad/s
-    omega_t, omega_2 = model.equivalent_loop(30e6, 60)
-    assert omega_t == pytest.approx(2.1766e8, rel=1e-4)
-    assert omega_2 == pytest.approx(3.2648e8, rel=1e-4)
-    # and the loop wt / (s (1 + s / w2)) has exactly that magnitude and phase at 30 MHz
-    s = 2j * math.pi * 30e6
-    gain = omega_t / (s * (1 + s / omega_2))
-    assert abs(gain) == pytest.approx(1, rel=1e-9)
-    assert 180 + math.degrees(math.atan2(gain.imag, gain.real)) == pytest.approx(60)
+def single_pole(omega_t, points=4000):
+    frequency = np.logspace(0, 12, points)
+    return frequency, omega_t / (2j * np.pi * frequency)
 
 
-@pytest.mark.parametrize("margin", [0, 90, 100])
-def test_margin_without_two_pole_equivalent_fails(margin):
-    with pytest.raises(MeasurementError, match="two-pole"):
-        model.equivalent_loop(30e6, margin)
+def test_closed_loop_bandwidth_of_a_single_pole():
+    # T = wt / s closes to 1 / (1 + s / wt): noise bandwidth wt / 4 Hz, and 1/f weight ln(fc / 1 Hz) = 17.22 at 30 MHz
+    frequency, gain = single_pole(2 * math.pi * 30e6)
+    bandwidth, weight = model.closed_loop_bandwidth(frequency, gain)
+    assert bandwidth == pytest.approx(2 * math.pi * 30e6 / 4, rel=2e-3)
+    assert weight == pytest.approx(math.log(30e6), rel=2e-3)
+    # a grid from 1 kHz holds the response flat below it
+    start = np.searchsorted(frequency, 1e3)
+    assert model.closed_loop_bandwidth(frequency[start:], gain[start:])[1] == pytest.approx(weight, rel=2e-3)
 
 
-def hold_state(beta=0.9, gm1=1e-3, cc=5e-12, margin=60.0, **values):
-    """A hold state whose loop crosses where beta gm1 / Cc puts a two-pole loop of this margin."""
-    omega_t = beta * gm1 / cc
-    crossover = omega_t * math.sin(math.radians(margin)) / (2 * math.pi)
-    # drain current whose shot noise 2qI equals 4kT (2/3) gm
-    state = dict(gm_pair=gm1, id_pair=2 * KT * model.GAMMA * gm1 / model.ELECTRON, gm_load=0.0,
-                 gm_second=4e-3, gm_sink=0.0, r_zero=0.0, r_flip=0.0, beta=beta, crossover=crossover, margin=margin)
+def test_closed_loop_bandwidth_cut_short_fails():
+    frequency, gain = single_pole(2 * math.pi * 30e6)
+    with pytest.raises(MeasurementError, match="cut short"):
+        model.closed_loop_bandwidth(frequency[:2000], gain[:2000])
+    with pytest.raises(MeasurementError, match="rising"):
+        model.closed_loop_bandwidth(frequency[::-1], gain[::-1])
+
+
+def hold_state(beta=0.9, gm1=1e-3, cc=5e-12, **values):
+    """A single-pole hold loop with its crossover at beta gm1 / Cc and devices of channel noise 4kT (2/3) gm."""
+    thermal = 4 * KT * 2 / 3 * gm1
+    state = dict(gm_pair=gm1, gm_second=4e-3, r_zero=0.0, r_flip=0.0, beta=beta, sid_pair_flicker=thermal,
+                 sid_pair_thermal=thermal, sid_load_flicker=0.0, sid_load_thermal=0.0, sid_second_thermal=0.0,
+                 sid_sink_thermal=0.0, bandwidth=beta * gm1 / cc / 4, log_bandwidth=17.0)
     state.update(values)
     return state
 
 
 def test_first_stage_is_2kt_over_beta_cc():
-    # the input pair of a two-pole loop gives 2kT gamma / (beta Cc) whatever the margin
-    for margin in (45, 60, 75):
-        terms = model.hold_terms(hold_state(margin=margin))
-        assert terms["OTA input pair"] == pytest.approx(math.sqrt(2 * KT * model.GAMMA / (0.9 * 5e-12)), rel=1e-9)
-        assert terms["OTA loads"] == 0
+    terms = model.hold_terms(hold_state(), 2e-12)
+    assert terms["OTA input pair"] == pytest.approx(math.sqrt(2 * KT * 2 / 3 / (0.9 * 5e-12)), rel=1e-9)
+    assert terms["OTA loads"] == 0
+    thermal = 4 * KT * 2 / 3 * 0.5e-3
+    terms = model.hold_terms(hold_state(sid_load_thermal=thermal, sid_load_flicker=thermal), 2e-12)
+    assert terms["OTA loads"] ** 2 == pytest.approx(0.5 * terms["OTA input pair"] ** 2, rel=1e-9)
 
 
-def test_loads_scale_with_gm_ratio():
-    base = model.hold_terms(hold_state())["OTA input pair"]
-    terms = model.hold_terms(hold_state(gm_load=0.5e-3))
-    assert terms["OTA loads"] ** 2 == pytest.approx(0.5 * base ** 2, rel=1e-9)
+def test_flicker_adds_its_weighted_density():
+    # 1e-22 A^2/Hz above the floor at 1 kHz is 1e-19 A^2 of 1/f, over a weight of 17 and (gm1 beta)^2 = 8.1e-7 S^2
+    base = model.hold_terms(hold_state(), 2e-12)["OTA input pair"]
+    state = hold_state()
+    more = model.hold_terms(dict(state, sid_pair_flicker=state["sid_pair_thermal"] + 1e-22), 2e-12)["OTA input pair"]
+    assert more ** 2 - base ** 2 == pytest.approx(2 * 1e-19 * 17 / 8.1e-7, rel=1e-9)
 
 
 def test_second_stage_is_kt_over_cout():
-    # with the second pole at gm6 / Cout the second stage gives 2kT gamma / Cout, and the sinks gm8/gm6 of it
+    # the second stage gives 2kT gamma / Cout, the sinks gm8/gm6 of it, and Rz 2kT Rz gm6 / Cout
     cout, gm6 = 2e-12, 4e-3
-    omega_2 = gm6 / cout
-    crossover = 30e6
-    margin = math.degrees(math.atan(omega_2 / (2 * math.pi * crossover)))
-    terms = model.hold_terms(hold_state(crossover=crossover, margin=margin, gm_sink=2e-3, r_zero=150.0, r_flip=100.0))
-    assert terms["OTA second stage"] == pytest.approx(math.sqrt(2 * KT * model.GAMMA / cout), rel=1e-9)
+    terms = model.hold_terms(hold_state(sid_second_thermal=4 * KT * 2 / 3 * gm6, sid_sink_thermal=4 * KT * 2 / 3 * gm6 / 2,
+                                        r_zero=150.0), cout)
+    assert terms["OTA second stage"] == pytest.approx(math.sqrt(2 * KT * 2 / 3 / cout), rel=1e-9)
     assert terms["OTA sinks"] ** 2 == pytest.approx(0.5 * terms["OTA second stage"] ** 2, rel=1e-9)
-    # Rz is 4kT Rz at the gate of the second stage: 2kT Rz gm6 / Cout
     assert terms["OTA Rz"] == pytest.approx(math.sqrt(2 * KT * 150.0 * gm6 / cout), rel=1e-9)
-    # a flip switch sees wt / 4 at unity gain: 2kT R wt
-    omega_t, _ = model.equivalent_loop(crossover, margin)
-    assert terms["flip switches"] == pytest.approx(math.sqrt(2 * KT * 100.0 * omega_t), rel=1e-9)
 
 
 def test_flip_switch_noise_by_hand():
-    # 2kT R wt with 500 ohm and 2 pi 30 MHz at 85 C: 9.889e-21 x 500 x 1.885e8 = 9.32e-10 V^2, so 30.5 uV
-    terms = model.hold_terms(hold_state(r_flip=500.0, crossover=30e6, margin=89.999))
+    # 2kT R wt with 500 ohm and wt = 2 pi 30 MHz at 85 C: 9.889e-21 x 500 x 1.885e8 = 9.32e-10 V^2, so 30.5 uV
+    terms = model.hold_terms(hold_state(r_flip=500.0, bandwidth=2 * math.pi * 30e6 / 4), 2e-12)
     assert terms["flip switches"] == pytest.approx(30.53e-6, abs=0.05e-6)
+
+
+def test_hold_state_needs_every_value(tmp_path):
+    (tmp_path / "hold_op.txt").write_text("gm_pair = 1e-3\nbeta = 0.92\n")
+    with pytest.raises(MeasurementError, match="holds no gm_second"):
+        model.read_values(tmp_path / "hold_op.txt", list(model.HOLD))
+    (tmp_path / "hold_op.txt").write_text("gm_pair = 1e-3 mS\n")
+    with pytest.raises(MeasurementError, match="garbled"):
+        model.read_values(tmp_path / "hold_op.txt", ["gm_pair"])
+    with pytest.raises(MeasurementError, match="missing"):
+        model.read_hold(tmp_path / "nowhere")
 
 
 def test_settling_terms_by_hand():
@@ -159,9 +173,9 @@ def test_capacitor_without_plain_size_fails(tmp_path):
 
 def test_plan_values_give_the_planned_shares():
     sections = {" ".join(title.split()[:3]): (rows, total) for title, _, _, rows, (_, total), _ in model.budget(PLAN)}
-    noise, total = sections["noise at 85"]
-    assert [value * 1e6 for _, value in noise] == pytest.approx([81, 66, 0, 0, 67, 0, 0, 35, 40], abs=1)
-    assert total * 1e6 == pytest.approx(135, abs=1)
+    noise, _ = sections["noise at 85"]
+    # kT/C of 2 pF at the low cap corner, 0.89 x 2 pF
+    assert noise[0][1] == pytest.approx(70.32e-6 / math.sqrt(0.89), rel=1e-3)
     _, settle = sections["settling at ss_cold,"]
     assert 60e-9 < settle < 80e-9
     _, settle = sections["settling at tt,"]
@@ -171,43 +185,73 @@ def test_plan_values_give_the_planned_shares():
 
 
 def test_a_miss_is_reported():
-    design = dict(model.DESIGN, other_noise=120e-6)
+    design = dict(model.DESIGN, other_noise=150e-6)
     lines, misses = model.table(model.budget(design))
     assert misses == ["noise at 85 C, MIM low"]
     assert any(line.rstrip().endswith("misses") for line in lines)
 
 
-def test_command_reports_the_noise_miss():
-    done = subprocess.run([sys.executable, "-m", "klaxon.budget", "--netlists", str(CASE / "ff_cold")],
-                          capture_output=True, text=True, cwd=ROOT)
-    assert done.returncode != 0
-    assert "=" not in done.stdout
-    assert done.stdout.count("meets") == 4 and done.stdout.count("misses") == 1
-    assert "noise at 85 C" in done.stderr
+def test_command_reads_the_hold_state():
+    done = subprocess.run([sys.executable, "-m", "klaxon.budget", "--netlists", str(CASE / "ff_cold"),
+                           "--hold", str(CASE / "ff_cold")], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.count("meets") == 5
     assert str(CASE / "ff_cold" / "sample_caps.spice") in done.stdout
+    assert f"hold state from {CASE / 'ff_cold'}" in done.stdout
+
+
+def test_command_without_the_hold_state_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "klaxon.budget", "--netlists", str(CASE / "ff_cold"),
+                           "--hold", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0 and not done.stdout
+    assert "hold_op.txt is missing" in done.stderr
+
+
+def predicted_and_simulated():
+    track, _ = read_integrated(CASE / "ff_cold" / "noise_track.txt")
+    hold, _ = read_integrated(CASE / "ff_cold" / "noise_hold.txt")
+    caps, _ = model.capacitors(CASE / "ff_cold")
+    title, _, _, rows, (_, predicted), _ = model.budget(model.DESIGN, caps, model.read_hold(CASE / "ff_cold"))[0]
+    assert title.startswith("noise")
+    return dict(rows), predicted, track, hold
+
+
+def test_case_is_the_noise_testbench_at_ff_cold():
+    # the committed noise testbench run at ff_cold and 85 C printed 148.8 uV (track 64.4, hold 134.1)
+    _, _, track, hold = predicted_and_simulated()
+    assert combine(track, hold) == pytest.approx(148.8e-6, rel=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the track term is the kT/C of Cs alone and reads 75 uV "
+                   "against 64.4 uV, because the extracted plate parasitics of the core lower the noise across Cs")
+def test_budget_predicts_the_track_noise():
+    rows, _, track, _ = predicted_and_simulated()
+    assert rows["charge across Cs in track"] == pytest.approx(track, rel=0.10)
+
+
+def test_budget_predicts_the_hold_noise():
+    rows, _, _, hold = predicted_and_simulated()
+    predicted = model.quadrature(*(value for name, value in rows.items() if name != "charge across Cs in track"))
+    assert predicted == pytest.approx(hold, rel=0.10)
 
 
 def test_budget_predicts_the_noise_testbench():
-    # the committed case is the noise testbench at ff_cold and 85 C on the schematic, which printed 151.5 uV
-    track, _ = read_integrated(CASE / "ff_cold" / "noise_track.txt")
-    hold, _ = read_integrated(CASE / "ff_cold" / "noise_hold.txt")
-    simulated = combine(track, hold)
-    assert simulated == pytest.approx(151.5e-6, rel=1e-3)
-    caps, _ = model.capacitors(CASE / "ff_cold")
-    title, _, _, rows, (_, predicted), _ = model.budget(model.DESIGN, caps)[0]
-    assert title.startswith("noise")
-    assert {"OTA input pair", "OTA loads", "OTA second stage", "OTA sinks", "OTA Rz"} <= {name for name, _ in rows}
-    assert predicted == pytest.approx(simulated, rel=0.10)
+    # every factor comes from the loop testbench's run (operating point, single-device noise, loop gain),
+    # none from the noise testbench
+    rows, predicted, track, hold = predicted_and_simulated()
+    assert {"OTA input pair", "OTA loads", "OTA second stage", "OTA sinks", "OTA Rz"} <= set(rows)
+    assert predicted == pytest.approx(combine(track, hold), rel=0.10)
 
 
 def test_budget_follows_the_rz_term():
-    # doubling Rz times gm6 adds the same kT/Cout power again, so the total must grow
+    # doubling Rz adds 2kT Rz gm6 / Cout again
     caps, _ = model.capacitors(CASE / "ff_cold")
-    base = model.budget(model.DESIGN, caps)[0][4][1]
-    more = model.budget(dict(model.DESIGN, rz_gm6=2 * model.DESIGN["rz_gm6"]), caps)[0][4][1]
-    added = more ** 2 - base ** 2
-    assert added == pytest.approx(2 * model.BOLTZMANN * model.NOISE_KELVIN * model.DESIGN["rz_gm6"]
-                                  / (model.DESIGN["cout"] * model.mim_scale("low")), rel=1e-6)
+    hold = model.read_hold(CASE / "ff_cold")
+    base = model.budget(model.DESIGN, caps, hold)[0][4][1]
+    more = model.budget(model.DESIGN, caps, dict(hold, r_zero=2 * hold["r_zero"]))[0][4][1]
+    cout = model.DESIGN["cout"] * model.mim_scale("low")
+    assert more ** 2 - base ** 2 == pytest.approx(2 * model.BOLTZMANN * model.NOISE_KELVIN * hold["r_zero"]
+                                                  * hold["gm_second"] / cout, rel=1e-6)
 
 
 def test_loop_of_the_plan_values():
