@@ -71,22 +71,22 @@ bspan_cmfb spancmfb 0 v = v(nspan_cslow)
 
 * single devices at the hold bias of the OTA's own, source at ground, whose drain noise the error
 * budget reads through a noiseless 1 ohm transresistance
-vg_pair ng_pair 0 0
+vg_pair ng_pair 0 dc 0 ac 1
 vd_pair nd_pair 0 0
 vb_pair nb_pair 0 0
 xpair_alone nd_pair ng_pair 0 nb_pair sky130_fd_pr__nfet_01v8 w=98 l=0.9 nf=7
 hpair_noise nsid_pair 0 vd_pair 1
-vg_load ng_load 0 0
+vg_load ng_load 0 dc 0 ac 1
 vd_load nd_load 0 0
 vb_load nb_load 0 0
 xload_alone nd_load ng_load 0 nb_load sky130_fd_pr__pfet_01v8 w=98 l=0.25 nf=7
 hload_noise nsid_load 0 vd_load 1
-vg_second ng_second 0 0
+vg_second ng_second 0 dc 0 ac 1
 vd_second nd_second 0 0
 vb_second nb_second 0 0
 xsecond_alone nd_second ng_second 0 nb_second sky130_fd_pr__pfet_01v8 w=280 l=0.25 nf=20
 hsecond_noise nsid_second 0 vd_second 1
-vg_sink ng_sink 0 0
+vg_sink ng_sink 0 dc 0 ac 1
 vd_sink nd_sink 0 0
 vb_sink nb_sink 0 0
 xsink_alone nd_sink ng_sink 0 nb_sink sky130_fd_pr__nfet_01v8 w=20 l=1.5 nf=20
@@ -194,53 +194,55 @@ let r_flip = 1 / @m.xflip.xflipp.xm11.msky130_fd_pr__nfet_01v8[gds]
 print gm_pair id_pair gm_load gds_load gm_cascode gm_second id_second gm_sink r_zero r_flip > hold_op.txt
 
 * drain noise of each single device at its OTA twin's bias, at 1 kHz and in the thermal floor at 10 MHz
-let value = @m.xota.xm1.msky130_fd_pr__nfet_01v8[vgs]
+let value = v(otainp) - v(xota.sp)
 alter vg_pair dc = $&value
-let value = @m.xota.xm1.msky130_fd_pr__nfet_01v8[vds]
+echo "vgs_pair = $&value" >> hold_op.txt
+let value = v(xota.x1n) - v(xota.sp)
 alter vd_pair dc = $&value
-let value = @m.xota.xm1.msky130_fd_pr__nfet_01v8[vbs]
+echo "vds_pair = $&value" >> hold_op.txt
+let value = -v(xota.sp)
 alter vb_pair dc = $&value
-let value = @m.xota.xm3.msky130_fd_pr__pfet_01v8[vgs]
+let value = v(xota.ld) - v(vdd)
 alter vg_load dc = $&value
-let value = @m.xota.xm3.msky130_fd_pr__pfet_01v8[vds]
+echo "vgs_load = $&value" >> hold_op.txt
+let value = v(xota.an) - v(vdd)
 alter vd_load dc = $&value
-let value = @m.xota.xm3.msky130_fd_pr__pfet_01v8[vbs]
-alter vb_load dc = $&value
-let value = @m.xota.xm6.msky130_fd_pr__pfet_01v8[vgs]
+echo "vds_load = $&value" >> hold_op.txt
+let value = v(xota.x1n) - v(vdd)
 alter vg_second dc = $&value
-let value = @m.xota.xm6.msky130_fd_pr__pfet_01v8[vds]
+echo "vgs_second = $&value" >> hold_op.txt
+let value = v(otaoutp) - v(vdd)
 alter vd_second dc = $&value
-let value = @m.xota.xm6.msky130_fd_pr__pfet_01v8[vbs]
-alter vb_second dc = $&value
-let value = @m.xota.xm8.msky130_fd_pr__nfet_01v8[vgs]
+echo "vds_second = $&value" >> hold_op.txt
+let value = v(cmfb)
 alter vg_sink dc = $&value
-let value = @m.xota.xm8.msky130_fd_pr__nfet_01v8[vds]
+echo "vgs_sink = $&value" >> hold_op.txt
+let value = v(otaoutp)
 alter vd_sink dc = $&value
-let value = @m.xota.xm8.msky130_fd_pr__nfet_01v8[vbs]
-alter vb_sink dc = $&value
+echo "vds_sink = $&value" >> hold_op.txt
 noise v(nsid_pair) vg_pair lin 1 1k 1k
-let value = noise1.onoise_spectrum[0] ^ 2
+let value = onoise_spectrum ^ 2
 set sid_pair_flicker = "$&value"
 noise v(nsid_pair) vg_pair lin 1 10meg 10meg
-let value = noise3.onoise_spectrum[0] ^ 2
+let value = onoise_spectrum ^ 2
 set sid_pair_thermal = "$&value"
 noise v(nsid_load) vg_load lin 1 1k 1k
-let value = noise5.onoise_spectrum[0] ^ 2
+let value = onoise_spectrum ^ 2
 set sid_load_flicker = "$&value"
 noise v(nsid_load) vg_load lin 1 10meg 10meg
-let value = noise7.onoise_spectrum[0] ^ 2
+let value = onoise_spectrum ^ 2
 set sid_load_thermal = "$&value"
 noise v(nsid_second) vg_second lin 1 1k 1k
-let value = noise9.onoise_spectrum[0] ^ 2
+let value = onoise_spectrum ^ 2
 set sid_second_flicker = "$&value"
 noise v(nsid_second) vg_second lin 1 10meg 10meg
-let value = noise11.onoise_spectrum[0] ^ 2
+let value = onoise_spectrum ^ 2
 set sid_second_thermal = "$&value"
 noise v(nsid_sink) vg_sink lin 1 1k 1k
-let value = noise13.onoise_spectrum[0] ^ 2
+let value = onoise_spectrum ^ 2
 set sid_sink_flicker = "$&value"
 noise v(nsid_sink) vg_sink lin 1 10meg 10meg
-let value = noise15.onoise_spectrum[0] ^ 2
+let value = onoise_spectrum ^ 2
 set sid_sink_thermal = "$&value"
 echo "sid_pair_flicker = $sid_pair_flicker" >> hold_op.txt
 echo "sid_pair_thermal = $sid_pair_thermal" >> hold_op.txt

@@ -36,19 +36,19 @@ DESIGN = {
 # operating point, the drain noise of single devices at the bias of the OTA's own (A^2/Hz at
 # 1 kHz and at 10 MHz), and the closed loop's noise bandwidth in Hz and its 1/f weight from 1 Hz
 HOLD = {
-    "gm_pair": 1.56e-3,
-    "gm_second": 4.42e-3,
-    "r_zero": 146.0,
-    "r_flip": 73.0,
-    "beta": 0.92,
-    "sid_pair_flicker": 0.0,
-    "sid_pair_thermal": 0.0,
-    "sid_load_flicker": 0.0,
-    "sid_load_thermal": 0.0,
-    "sid_second_thermal": 0.0,
-    "sid_sink_thermal": 0.0,
-    "bandwidth": 68.6e6,
-    "log_bandwidth": 17.5,
+    "gm_pair": 1.557e-3,
+    "gm_second": 4.421e-3,
+    "r_zero": 145.7,
+    "r_flip": 72.7,
+    "beta": 0.9205,
+    "sid_pair_flicker": 2.29e-20,
+    "sid_pair_thermal": 7.21e-23,
+    "sid_load_flicker": 4.32e-21,
+    "sid_load_thermal": 2.15e-23,
+    "sid_second_thermal": 7.54e-23,
+    "sid_sink_thermal": 8.46e-23,
+    "bandwidth": 68.58e6,
+    "log_bandwidth": 17.71,
 }
 
 SPECIFICATION = {"noise": 150e-6, "settle": 80e-9, "distortion_dbc": -66.0, "spur_dbfs": -60.0}
@@ -181,6 +181,9 @@ def read_hold(folder):
 
     folder = Path(folder)
     hold = read_values(folder / "hold_op.txt", [name for name in HOLD if "bandwidth" not in name])
+    for name, value in hold.items():
+        if value <= 0 and name != "r_zero":
+            raise MeasurementError(f"{folder / 'hold_op.txt'}: {name} = {value:g} can't be")
     frequency, gains = read_loop(folder / "loop.txt")
     hold["bandwidth"], hold["log_bandwidth"] = closed_loop_bandwidth(frequency, gains["loop_dm"])
     return hold

@@ -104,6 +104,12 @@ def test_hold_state_needs_every_value(tmp_path):
         model.read_values(tmp_path / "hold_op.txt", ["gm_pair"])
     with pytest.raises(MeasurementError, match="missing"):
         model.read_hold(tmp_path / "nowhere")
+    # a failed ngspice noise run leaves a stale negative value behind
+    values = dict.fromkeys((name for name in model.HOLD if "bandwidth" not in name), 1.0)
+    values["sid_pair_thermal"] = -0.00292449
+    (tmp_path / "hold_op.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    with pytest.raises(MeasurementError, match="sid_pair_thermal = -0.00292449 can't be"):
+        model.read_hold(tmp_path)
 
 
 def test_settling_terms_by_hand():
@@ -191,11 +197,14 @@ def test_a_miss_is_reported():
     assert any(line.rstrip().endswith("misses") for line in lines)
 
 
-def test_command_reads_the_hold_state():
+def test_command_reports_the_noise_miss():
+    # the kT/C of Cs alone in track puts the budget at 153.7 uV, over the limit the testbench meets
     done = subprocess.run([sys.executable, "-m", "klaxon.budget", "--netlists", str(CASE / "ff_cold"),
                            "--hold", str(CASE / "ff_cold")], capture_output=True, text=True, cwd=ROOT)
-    assert done.returncode == 0, done.stderr
-    assert done.stdout.count("meets") == 5
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+    assert done.stdout.count("meets") == 4 and done.stdout.count("misses") == 1
+    assert "noise at 85 C" in done.stderr
     assert str(CASE / "ff_cold" / "sample_caps.spice") in done.stdout
     assert f"hold state from {CASE / 'ff_cold'}" in done.stdout
 
@@ -205,6 +214,7 @@ def test_command_without_the_hold_state_fails(tmp_path):
                            "--hold", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0 and not done.stdout
     assert "hold_op.txt is missing" in done.stderr
+    assert "Traceback" not in done.stderr
 
 
 def predicted_and_simulated():
@@ -217,9 +227,9 @@ def predicted_and_simulated():
 
 
 def test_case_is_the_noise_testbench_at_ff_cold():
-    # the committed noise testbench run at ff_cold and 85 C printed 148.8 uV (track 64.4, hold 134.1)
+    # the committed noise testbench run at ff_cold and 85 C printed 149.29 uV (track 64.40, hold 134.69)
     _, _, track, hold = predicted_and_simulated()
-    assert combine(track, hold) == pytest.approx(148.8e-6, rel=1e-3)
+    assert combine(track, hold) == pytest.approx(149.29e-6, rel=1e-4)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the track term is the kT/C of Cs alone and reads 75 uV "
