@@ -69,9 +69,37 @@ rspan_cm nspan_cm nspan_cslow 1g noisy=0
 cspan_cm nspan_cslow 0 1u
 bspan_cmfb spancmfb 0 v = v(nspan_cslow)
 
-* starting guesses for the operating points, which fail without them at ss_cold
-.nodeset v(voutp)=0.9 v(voutn)=0.9 v(otaoutp)=0.9 v(otaoutn)=0.9 v(xota.x1n)=0.6 v(xota.x1p)=0.6
-.nodeset v(spanoutp)=0.9 v(spanoutn)=0.9 v(xspan.x1n)=0.6 v(xspan.x1p)=0.6 v(spancmfb)=0.8 v(cmfb)=0.8
+* single devices at the hold bias of the OTA's own, source at ground, whose drain noise the error
+* budget reads through a noiseless 1 ohm transresistance
+vg_pair ng_pair 0 dc 0 ac 1
+vd_pair nd_pair 0 0
+vb_pair nb_pair 0 0
+xpair_alone nd_pair ng_pair 0 nb_pair sky130_fd_pr__nfet_01v8 w=98 l=0.9 nf=7
+hpair_noise nsid_pair 0 vd_pair 1
+vg_load ng_load 0 dc 0 ac 1
+vd_load nd_load 0 0
+vb_load nb_load 0 0
+xload_alone nd_load ng_load 0 nb_load sky130_fd_pr__pfet_01v8 w=98 l=0.25 nf=7
+hload_noise nsid_load 0 vd_load 1
+vg_second ng_second 0 dc 0 ac 1
+vd_second nd_second 0 0
+vb_second nb_second 0 0
+xsecond_alone nd_second ng_second 0 nb_second sky130_fd_pr__pfet_01v8 w=280 l=0.25 nf=20
+hsecond_noise nsid_second 0 vd_second 1
+vg_sink ng_sink 0 dc 0 ac 1
+vd_sink nd_sink 0 0
+vb_sink nb_sink 0 0
+xsink_alone nd_sink ng_sink 0 nb_sink sky130_fd_pr__nfet_01v8 w=20 l=1.5 nf=20
+hsink_noise nsid_sink 0 vd_sink 1
+
+* starting guesses, the bias's among them, and more iterations for the operating points, which at
+* ss_cold otherwise fall back to a transient operating point with the clocks at their time-zero levels
+.nodeset v(voutp)=0.9 v(voutn)=0.9 v(otaoutp)=0.9 v(otaoutn)=0.9 v(xota.x1n)=0.55 v(xota.x1p)=0.55
+.nodeset v(spanoutp)=0.9 v(spanoutn)=0.9 v(xspan.x1n)=0.55 v(xspan.x1p)=0.55 v(spancmfb)=0.92 v(cmfb)=0.92
+.nodeset v(nbias)=0.71 v(ncas)=0.83 v(pcas)=0.37 v(vr)=1.01 v(vrb)=1.0 v(vbcm)=0.93 v(xbias.pbias)=0.45
+.nodeset v(xbias.src)=0.048 v(xbias.casrc)=0.106 v(xbias.vrsrc)=0.274 v(xbias.vrbsrc)=0.264 v(xbias.reptail)=0.108
+.nodeset v(xbias.rep1)=0.544
+.option itl1=500
 
 .control
 * hold state of the transient at 195 ns, midscale input
@@ -152,6 +180,79 @@ let vr_v = v(vr)
 let summing_cm_v = (v(topp) + v(topn)) / 2
 print vr_v summing_cm_v
 
+* small-signal parameters of the hold state, which the error budget reads
+let gm_pair = @m.xota.xm1.msky130_fd_pr__nfet_01v8[gm]
+let id_pair = @m.xota.xm1.msky130_fd_pr__nfet_01v8[id]
+let gm_load = @m.xota.xm3.msky130_fd_pr__pfet_01v8[gm]
+let gds_load = @m.xota.xm3.msky130_fd_pr__pfet_01v8[gds]
+let gm_cascode = @m.xota.xm13.msky130_fd_pr__pfet_01v8[gm]
+let gm_second = @m.xota.xm6.msky130_fd_pr__pfet_01v8[gm]
+let id_second = @m.xota.xm6.msky130_fd_pr__pfet_01v8[id]
+let gm_sink = @m.xota.xm8.msky130_fd_pr__nfet_01v8[gm]
+let r_zero = @r.xota.xr3.rbody[resistance] + @r.xota.xr3.rhead[resistance]
+let r_flip = 1 / @m.xflip.xflipp.xm11.msky130_fd_pr__nfet_01v8[gds]
+print gm_pair id_pair gm_load gds_load gm_cascode gm_second id_second gm_sink r_zero r_flip > hold_op.txt
+
+* drain noise of each single device at its OTA twin's bias, at 1 kHz and in the thermal floor at 10 MHz
+let value = v(otainp) - v(xota.sp)
+alter vg_pair dc = $&value
+echo "vgs_pair = $&value" >> hold_op.txt
+let value = v(xota.x1n) - v(xota.sp)
+alter vd_pair dc = $&value
+echo "vds_pair = $&value" >> hold_op.txt
+let value = -v(xota.sp)
+alter vb_pair dc = $&value
+let value = v(xota.ld) - v(vdd)
+alter vg_load dc = $&value
+echo "vgs_load = $&value" >> hold_op.txt
+let value = v(xota.an) - v(vdd)
+alter vd_load dc = $&value
+echo "vds_load = $&value" >> hold_op.txt
+let value = v(xota.x1n) - v(vdd)
+alter vg_second dc = $&value
+echo "vgs_second = $&value" >> hold_op.txt
+let value = v(otaoutp) - v(vdd)
+alter vd_second dc = $&value
+echo "vds_second = $&value" >> hold_op.txt
+let value = v(cmfb)
+alter vg_sink dc = $&value
+echo "vgs_sink = $&value" >> hold_op.txt
+let value = v(otaoutp)
+alter vd_sink dc = $&value
+echo "vds_sink = $&value" >> hold_op.txt
+noise v(nsid_pair) vg_pair lin 1 1k 1k
+let value = onoise_spectrum ^ 2
+set sid_pair_flicker = "$&value"
+noise v(nsid_pair) vg_pair lin 1 10meg 10meg
+let value = onoise_spectrum ^ 2
+set sid_pair_thermal = "$&value"
+noise v(nsid_load) vg_load lin 1 1k 1k
+let value = onoise_spectrum ^ 2
+set sid_load_flicker = "$&value"
+noise v(nsid_load) vg_load lin 1 10meg 10meg
+let value = onoise_spectrum ^ 2
+set sid_load_thermal = "$&value"
+noise v(nsid_second) vg_second lin 1 1k 1k
+let value = onoise_spectrum ^ 2
+set sid_second_flicker = "$&value"
+noise v(nsid_second) vg_second lin 1 10meg 10meg
+let value = onoise_spectrum ^ 2
+set sid_second_thermal = "$&value"
+noise v(nsid_sink) vg_sink lin 1 1k 1k
+let value = onoise_spectrum ^ 2
+set sid_sink_flicker = "$&value"
+noise v(nsid_sink) vg_sink lin 1 10meg 10meg
+let value = onoise_spectrum ^ 2
+set sid_sink_thermal = "$&value"
+echo "sid_pair_flicker = $sid_pair_flicker" >> hold_op.txt
+echo "sid_pair_thermal = $sid_pair_thermal" >> hold_op.txt
+echo "sid_load_flicker = $sid_load_flicker" >> hold_op.txt
+echo "sid_load_thermal = $sid_load_thermal" >> hold_op.txt
+echo "sid_second_flicker = $sid_second_flicker" >> hold_op.txt
+echo "sid_second_thermal = $sid_second_thermal" >> hold_op.txt
+echo "sid_sink_flicker = $sid_sink_flicker" >> hold_op.txt
+echo "sid_sink_thermal = $sid_sink_thermal" >> hold_op.txt
+
 * open-loop gain and inner common-mode gain at both ends of the summing-node span
 alterparam span = -0.09
 alterparam dm_a = 1
@@ -224,6 +325,7 @@ let cm_inner_high = $cm_gain_high * beta
 let aol_low_db = $aol_low
 let aol_high_db = $aol_high
 print beta cm_inner_low cm_inner_high aol_low_db aol_high_db
+print beta >> hold_op.txt
 
 * margins read here for design work only
 let mag_dm = abs(loop_dm)

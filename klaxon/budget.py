@@ -11,14 +11,8 @@ DESIGN = {
     "cs": 2.0e-12,            # sampling capacitor per side, MIM
     "cp": 0.3e-12,            # summing node, OTA input and wires
     "cc": 6.0e-12,            # Miller capacitor per side, MIM
-    "cout": 2.5e-12,          # load in hold, the 2 pF MIM of the converter and the CMFB
+    "cout": 2.5e-12,          # load in hold, the 2 pF MIM of the converter, the CMFB and Cs on its summing node
     "gm1": 1.75e-3,           # input pair at tt
-    "gamma": 0.83,            # channel noise factor of the output devices
-    # closed-loop noise bandwidth of the first stage against beta wu / 4, which the Rz zero widens
-    "hold_bandwidth": 3.9,
-    "gm3_gm1": 0.27,          # loads against the input pair, weighted by their share of the bandwidth
-    "gm8_gm6": 0.74,          # sinks against the second stage
-    "rz_gm6": 0.58,           # Rz with its contact heads, times gm6
     "r_flip": 100.0,          # flip switch at ss_cold, 85 to 98 ohm
     "other_noise": 10e-6,     # CMFB, bias, vr and resets
     "tail_tt": 139e-6,
@@ -36,6 +30,25 @@ DESIGN = {
     "hd_switch_dbc": -80.0,
     "hd_ota_dbc": -74.0,
     "ota_cm_spur_dbfs": -68.0,
+}
+
+# hold state at ff_cold and 85 C as the loop testbench prints it (hold_op.txt, loop.txt): the
+# operating point, the drain noise of single devices at the bias of the OTA's own (A^2/Hz at
+# 1 kHz and at 10 MHz), and the closed loop's noise bandwidth in Hz and its 1/f weight from 1 Hz
+HOLD = {
+    "gm_pair": 1.557e-3,
+    "gm_second": 4.421e-3,
+    "r_zero": 145.7,
+    "r_flip": 72.7,
+    "beta": 0.9205,
+    "sid_pair_flicker": 2.29e-20,
+    "sid_pair_thermal": 7.21e-23,
+    "sid_load_flicker": 4.32e-21,
+    "sid_load_thermal": 2.15e-23,
+    "sid_second_thermal": 7.54e-23,
+    "sid_sink_thermal": 8.46e-23,
+    "bandwidth": 68.58e6,
+    "log_bandwidth": 17.71,
 }
 
 SPECIFICATION = {"noise": 150e-6, "settle": 80e-9, "distortion_dbc": -66.0, "spur_dbfs": -60.0}
@@ -85,20 +98,95 @@ def capacitor_pair(path):
     return min(groups[:2], key=lambda group: group["nom"])
 
 
-def sampled_charge(cs, cp, kelvin=NOISE_KELVIN):
-    return math.sqrt(2 * BOLTZMANN * kelvin * (cs + cp) / cs**2)
+def across_cs(cs, kelvin=NOISE_KELVIN):
+    """Differential kT/C across the sampling capacitors in track, as the noise testbench reads it."""
+    return math.sqrt(2 * BOLTZMANN * kelvin / cs)
 
 
-def ota_first_stage(beta, cc, factor=1.0, kelvin=NOISE_KELVIN):
-    return math.sqrt(2 * BOLTZMANN * kelvin * factor / (beta * cc))
+def closed_loop_bandwidth(frequency, gain, lowest=1.0):
+    """Noise bandwidth in Hz of the closed loop T/(1 + T), and the integral of its power over f from
+    the lowest frequency, which weights a 1/f density; below the grid the response is held at its
+    first value."""
+    import numpy as np
+
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=complex)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] < lowest:
+        raise MeasurementError(f"the loop gain needs a rising grid of at least two frequencies from {lowest:g} Hz up")
+    if abs(gain[-1]) > 0.1:
+        raise MeasurementError(f"the loop gain is still {abs(gain[-1]):.3g} at {frequency[-1]:.4g} Hz, "
+                               f"so its closed-loop bandwidth is cut short")
+    response = np.abs(gain / (1 + gain)) ** 2
+
+    def area(values, grid):
+        return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
+
+    below = response[0] * (frequency[0] - lowest)
+    log_below = response[0] * math.log(frequency[0] / lowest)
+    return below + area(response, frequency), log_below + area(response / frequency, frequency)
 
 
-def ota_second_stage(cout, factor=1.0, kelvin=NOISE_KELVIN):
-    return math.sqrt(2 * BOLTZMANN * kelvin * factor / cout)
+def hold_terms(hold, cout, kelvin=NOISE_KELVIN):
+    """Differential noise in hold of each group of devices, in V rms.
+
+    A drain noise of S(f) = S_thermal + (S_1k - S_thermal) 1 kHz / f is read from single devices at
+    the OTA's bias. The first stage's input noise S/gm1^2 reaches the output with a gain of 1/beta
+    through the closed loop, whose noise bandwidth comes from the loop gain itself (wt/4 for a
+    two-pole loop). A noise source at the gate of the second stage, divided by the first stage's
+    gain gm1/(s Cc), sees the band-pass form of the loop, whose noise bandwidth is w2/4 with
+    w2 = gm6/Cout; its flicker is held down by the first stage's gain. A switch in the feedback path
+    sees the closed loop at unity gain.
+    """
+    four_kt = 4 * BOLTZMANN * kelvin
+    beta, gm1, gm6 = hold["beta"], hold["gm_pair"], hold["gm_second"]
+    second = gm6 / cout / 4
+
+    def first_stage(device):
+        thermal = hold[f"sid_{device}_thermal"]
+        flicker = max(hold[f"sid_{device}_flicker"] - thermal, 0.0) * 1e3
+        return (thermal * hold["bandwidth"] + flicker * hold["log_bandwidth"]) / (gm1 * beta) ** 2
+
+    # two sides of every group
+    return {"OTA input pair": math.sqrt(2 * first_stage("pair")),
+            "OTA loads": math.sqrt(2 * first_stage("load")),
+            "OTA tail and cascodes, common mode": 0.0,
+            "OTA second stage": math.sqrt(2 * hold["sid_second_thermal"] / gm6 ** 2 * second),
+            "OTA sinks": math.sqrt(2 * hold["sid_sink_thermal"] / gm6 ** 2 * second),
+            "OTA Rz": math.sqrt(2 * four_kt * hold["r_zero"] * second),
+            "flip switches": math.sqrt(2 * four_kt * hold["r_flip"] * hold["bandwidth"])}
 
 
-def flip_switches(resistance, omega_unity, kelvin=NOISE_KELVIN):
-    return math.sqrt(2 * BOLTZMANN * kelvin * resistance * omega_unity)
+def read_values(path, names):
+    """The named values of an ngspice print of name = value lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, equals, word = line.partition("=")
+        if not equals:
+            continue
+        try:
+            values[name.strip()] = float(word)
+        except ValueError:
+            raise MeasurementError(f"{path}: {line.strip()!r} is garbled") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def read_hold(folder):
+    """The hold state of a loop testbench run: its operating point, device noise and closed-loop bandwidths."""
+    from klaxon.loop import read_loop
+
+    folder = Path(folder)
+    hold = read_values(folder / "hold_op.txt", [name for name in HOLD if "bandwidth" not in name])
+    for name, value in hold.items():
+        if value <= 0 and name != "r_zero":
+            raise MeasurementError(f"{folder / 'hold_op.txt'}: {name} = {value:g} can't be")
+    frequency, gains = read_loop(folder / "loop.txt")
+    hold["bandwidth"], hold["log_bandwidth"] = closed_loop_bandwidth(frequency, gains["loop_dm"])
+    return hold
 
 
 def quadrature(*terms):
@@ -153,25 +241,17 @@ def capacitors(netlists):
     return found, sources
 
 
-def budget(design=DESIGN, caps=None):
+def budget(design=DESIGN, caps=None, hold=None):
     """Each error share with its total against the specification."""
     if caps is None:
         caps = {name: {corner: design[name] * mim_scale(corner) for corner in MIM} for name in ("cs", "cc")}
     sections = []
 
-    cs, cc = caps["cs"]["low"], caps["cc"]["low"]
-    beta = feedback_factor(cs, design["cp"])
-    omega = 2 * math.pi * unity_gain_hz(design["gm1"], cc)
-    cout, first, gamma = design["cout"] * mim_scale("low"), design["hold_bandwidth"], design["gamma"]
-    noise = [("sampled charge", sampled_charge(cs, design["cp"])),
-             ("OTA input pair", ota_first_stage(beta, cc, first)),
-             ("OTA loads", ota_first_stage(beta, cc, first * design["gm3_gm1"])),
-             ("OTA tail and cascodes, common mode", 0.0),
-             ("OTA second stage", ota_second_stage(cout, gamma)),
-             ("OTA sinks", ota_second_stage(cout, gamma * design["gm8_gm6"])),
-             ("OTA Rz", ota_second_stage(cout, design["rz_gm6"])),
-             (f"flip switches at {design['r_flip']:g} ohm", flip_switches(design["r_flip"], omega)),
-             ("CMFB, bias, vr, resets", design["other_noise"])]
+    if hold is None:
+        hold = HOLD
+    noise = [("charge across Cs in track", across_cs(caps["cs"]["low"]))]
+    noise += list(hold_terms(hold, design["cout"] * mim_scale("low")).items())
+    noise += [("CMFB, bias, vr, resets", design["other_noise"])]
     total = quadrature(*(value for _, value in noise))
     sections.append(("noise at 85 C, MIM low", "uV rms", 1e6, noise, ("total", total), SPECIFICATION["noise"]))
 
@@ -217,11 +297,14 @@ def table(sections):
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m klaxon.budget")
     parser.add_argument("--netlists", default="build/xschem", help="folder of the built cell netlists")
+    parser.add_argument("--hold", help="run folder of the loop testbench (hold_op.txt and loop.txt) for the OTA terms")
     options = parser.parse_args(arguments)
 
     caps, sources = capacitors(options.netlists)
-    lines, misses = table(budget(DESIGN, caps))
-    lines += [f"Cs from {sources['cs']}, Cc from {sources['cc']}"]
+    hold = read_hold(options.hold) if options.hold else HOLD
+    lines, misses = table(budget(DESIGN, caps, hold))
+    lines += [f"Cs from {sources['cs']}, Cc from {sources['cc']}, "
+              f"hold state from {options.hold or 'the design table'}"]
     if misses:
         for line in lines:
             print(line)

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from klaxon import MeasurementError
@@ -15,21 +16,100 @@ ROOT = Path(__file__).parents[1]
 
 # the values of the plan's error budget, which the equations must reproduce
 PLAN = dict(model.DESIGN, cc=3.0e-12, gm1=0.66e-3, r_flip=500.0, tail_tt=120e-6, tail_ss_cold=60e-6, r_sum=200.0,
-            r_input=150.0, gamma=1.0, hold_bandwidth=1.0, gm3_gm1=0.0, gm8_gm6=0.0, rz_gm6=0.0, other_noise=40e-6)
+            r_input=150.0, other_noise=40e-6)
+KT = model.BOLTZMANN * model.NOISE_KELVIN
 CASE = ROOT / "tests" / "cases" / "budget"
 CARDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous"
 
 
 def test_kt_over_c_of_2_pf_at_85_c():
     # 2 x 1.380649e-23 x 358.15 / 2 pF = 4.945e-9 V^2, so 70.3 uV rms
-    assert model.sampled_charge(2e-12, 0, 358.15) == pytest.approx(70.32e-6, abs=0.05e-6)
-    assert model.ota_second_stage(2e-12) == pytest.approx(70.32e-6, abs=0.05e-6)
-    assert model.sampled_charge(2e-12, 2e-12) == pytest.approx(70.32e-6 * math.sqrt(2), abs=0.05e-6)
+    assert model.across_cs(2e-12, 358.15) == pytest.approx(70.32e-6, abs=0.05e-6)
+    assert model.across_cs(1e-12) == pytest.approx(70.32e-6 * math.sqrt(2), abs=0.05e-6)
+
+
+def single_pole(omega_t, points=4000):
+    frequency = np.logspace(0, 12, points)
+    return frequency, omega_t / (2j * np.pi * frequency)
+
+
+def test_closed_loop_bandwidth_of_a_single_pole():
+    # T = wt / s closes to 1 / (1 + s / wt): noise bandwidth wt / 4 Hz, and 1/f weight ln(fc / 1 Hz) = 17.22 at 30 MHz
+    frequency, gain = single_pole(2 * math.pi * 30e6)
+    bandwidth, weight = model.closed_loop_bandwidth(frequency, gain)
+    assert bandwidth == pytest.approx(2 * math.pi * 30e6 / 4, rel=2e-3)
+    assert weight == pytest.approx(math.log(30e6), rel=2e-3)
+    # a grid from 1 kHz holds the response flat below it
+    start = np.searchsorted(frequency, 1e3)
+    assert model.closed_loop_bandwidth(frequency[start:], gain[start:])[1] == pytest.approx(weight, rel=2e-3)
+
+
+def test_closed_loop_bandwidth_cut_short_fails():
+    frequency, gain = single_pole(2 * math.pi * 30e6)
+    with pytest.raises(MeasurementError, match="cut short"):
+        model.closed_loop_bandwidth(frequency[:2000], gain[:2000])
+    with pytest.raises(MeasurementError, match="rising"):
+        model.closed_loop_bandwidth(frequency[::-1], gain[::-1])
+
+
+def hold_state(beta=0.9, gm1=1e-3, cc=5e-12, **values):
+    """A single-pole hold loop with its crossover at beta gm1 / Cc and devices of channel noise 4kT (2/3) gm."""
+    thermal = 4 * KT * 2 / 3 * gm1
+    state = dict(gm_pair=gm1, gm_second=4e-3, r_zero=0.0, r_flip=0.0, beta=beta, sid_pair_flicker=thermal,
+                 sid_pair_thermal=thermal, sid_load_flicker=0.0, sid_load_thermal=0.0, sid_second_thermal=0.0,
+                 sid_sink_thermal=0.0, bandwidth=beta * gm1 / cc / 4, log_bandwidth=17.0)
+    state.update(values)
+    return state
+
+
+def test_first_stage_is_2kt_over_beta_cc():
+    terms = model.hold_terms(hold_state(), 2e-12)
+    assert terms["OTA input pair"] == pytest.approx(math.sqrt(2 * KT * 2 / 3 / (0.9 * 5e-12)), rel=1e-9)
+    assert terms["OTA loads"] == 0
+    thermal = 4 * KT * 2 / 3 * 0.5e-3
+    terms = model.hold_terms(hold_state(sid_load_thermal=thermal, sid_load_flicker=thermal), 2e-12)
+    assert terms["OTA loads"] ** 2 == pytest.approx(0.5 * terms["OTA input pair"] ** 2, rel=1e-9)
+
+
+def test_flicker_adds_its_weighted_density():
+    # 1e-22 A^2/Hz above the floor at 1 kHz is 1e-19 A^2 of 1/f, over a weight of 17 and (gm1 beta)^2 = 8.1e-7 S^2
+    base = model.hold_terms(hold_state(), 2e-12)["OTA input pair"]
+    state = hold_state()
+    more = model.hold_terms(dict(state, sid_pair_flicker=state["sid_pair_thermal"] + 1e-22), 2e-12)["OTA input pair"]
+    assert more ** 2 - base ** 2 == pytest.approx(2 * 1e-19 * 17 / 8.1e-7, rel=1e-9)
+
+
+def test_second_stage_is_kt_over_cout():
+    # the second stage gives 2kT gamma / Cout, the sinks gm8/gm6 of it, and Rz 2kT Rz gm6 / Cout
+    cout, gm6 = 2e-12, 4e-3
+    terms = model.hold_terms(hold_state(sid_second_thermal=4 * KT * 2 / 3 * gm6, sid_sink_thermal=4 * KT * 2 / 3 * gm6 / 2,
+                                        r_zero=150.0), cout)
+    assert terms["OTA second stage"] == pytest.approx(math.sqrt(2 * KT * 2 / 3 / cout), rel=1e-9)
+    assert terms["OTA sinks"] ** 2 == pytest.approx(0.5 * terms["OTA second stage"] ** 2, rel=1e-9)
+    assert terms["OTA Rz"] == pytest.approx(math.sqrt(2 * KT * 150.0 * gm6 / cout), rel=1e-9)
 
 
 def test_flip_switch_noise_by_hand():
-    # 2kT R wu with 500 ohm and 2 pi 30 MHz at 85 C: 9.889e-21 x 500 x 1.885e8 = 9.32e-10 V^2, so 30.5 uV
-    assert model.flip_switches(500, 2 * math.pi * 30e6) == pytest.approx(30.53e-6, abs=0.05e-6)
+    # 2kT R wt with 500 ohm and wt = 2 pi 30 MHz at 85 C: 9.889e-21 x 500 x 1.885e8 = 9.32e-10 V^2, so 30.5 uV
+    terms = model.hold_terms(hold_state(r_flip=500.0, bandwidth=2 * math.pi * 30e6 / 4), 2e-12)
+    assert terms["flip switches"] == pytest.approx(30.53e-6, abs=0.05e-6)
+
+
+def test_hold_state_needs_every_value(tmp_path):
+    (tmp_path / "hold_op.txt").write_text("gm_pair = 1e-3\nbeta = 0.92\n")
+    with pytest.raises(MeasurementError, match="holds no gm_second"):
+        model.read_values(tmp_path / "hold_op.txt", list(model.HOLD))
+    (tmp_path / "hold_op.txt").write_text("gm_pair = 1e-3 mS\n")
+    with pytest.raises(MeasurementError, match="garbled"):
+        model.read_values(tmp_path / "hold_op.txt", ["gm_pair"])
+    with pytest.raises(MeasurementError, match="missing"):
+        model.read_hold(tmp_path / "nowhere")
+    # a failed ngspice noise run leaves a stale negative value behind
+    values = dict.fromkeys((name for name in model.HOLD if "bandwidth" not in name), 1.0)
+    values["sid_pair_thermal"] = -0.00292449
+    (tmp_path / "hold_op.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    with pytest.raises(MeasurementError, match="sid_pair_thermal = -0.00292449 can't be"):
+        model.read_hold(tmp_path)
 
 
 def test_settling_terms_by_hand():
@@ -99,9 +179,9 @@ def test_capacitor_without_plain_size_fails(tmp_path):
 
 def test_plan_values_give_the_planned_shares():
     sections = {" ".join(title.split()[:3]): (rows, total) for title, _, _, rows, (_, total), _ in model.budget(PLAN)}
-    noise, total = sections["noise at 85"]
-    assert [value * 1e6 for _, value in noise] == pytest.approx([81, 66, 0, 0, 67, 0, 0, 35, 40], abs=1)
-    assert total * 1e6 == pytest.approx(135, abs=1)
+    noise, _ = sections["noise at 85"]
+    # kT/C of 2 pF at the low cap corner, 0.89 x 2 pF
+    assert noise[0][1] == pytest.approx(70.32e-6 / math.sqrt(0.89), rel=1e-3)
     _, settle = sections["settling at ss_cold,"]
     assert 60e-9 < settle < 80e-9
     _, settle = sections["settling at tt,"]
@@ -111,43 +191,77 @@ def test_plan_values_give_the_planned_shares():
 
 
 def test_a_miss_is_reported():
-    design = dict(model.DESIGN, other_noise=120e-6)
+    design = dict(model.DESIGN, other_noise=150e-6)
     lines, misses = model.table(model.budget(design))
     assert misses == ["noise at 85 C, MIM low"]
     assert any(line.rstrip().endswith("misses") for line in lines)
 
 
 def test_command_reports_the_noise_miss():
-    done = subprocess.run([sys.executable, "-m", "klaxon.budget", "--netlists", str(CASE / "ff_cold")],
-                          capture_output=True, text=True, cwd=ROOT)
+    # the kT/C of Cs alone in track puts the budget at 153.7 uV, over the limit the testbench meets
+    done = subprocess.run([sys.executable, "-m", "klaxon.budget", "--netlists", str(CASE / "ff_cold"),
+                           "--hold", str(CASE / "ff_cold")], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0
     assert "=" not in done.stdout
     assert done.stdout.count("meets") == 4 and done.stdout.count("misses") == 1
     assert "noise at 85 C" in done.stderr
     assert str(CASE / "ff_cold" / "sample_caps.spice") in done.stdout
+    assert f"hold state from {CASE / 'ff_cold'}" in done.stdout
+
+
+def test_command_without_the_hold_state_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "klaxon.budget", "--netlists", str(CASE / "ff_cold"),
+                           "--hold", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0 and not done.stdout
+    assert "hold_op.txt is missing" in done.stderr
+    assert "Traceback" not in done.stderr
+
+
+def predicted_and_simulated():
+    track, _ = read_integrated(CASE / "ff_cold" / "noise_track.txt")
+    hold, _ = read_integrated(CASE / "ff_cold" / "noise_hold.txt")
+    caps, _ = model.capacitors(CASE / "ff_cold")
+    title, _, _, rows, (_, predicted), _ = model.budget(model.DESIGN, caps, model.read_hold(CASE / "ff_cold"))[0]
+    assert title.startswith("noise")
+    return dict(rows), predicted, track, hold
+
+
+def test_case_is_the_noise_testbench_at_ff_cold():
+    # the committed noise testbench run at ff_cold and 85 C printed 149.29 uV (track 64.40, hold 134.69)
+    _, _, track, hold = predicted_and_simulated()
+    assert combine(track, hold) == pytest.approx(149.29e-6, rel=1e-4)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the track term is the kT/C of Cs alone and reads 75 uV "
+                   "against 64.4 uV, because the extracted plate parasitics of the core lower the noise across Cs")
+def test_budget_predicts_the_track_noise():
+    rows, _, track, _ = predicted_and_simulated()
+    assert rows["charge across Cs in track"] == pytest.approx(track, rel=0.10)
+
+
+def test_budget_predicts_the_hold_noise():
+    rows, _, _, hold = predicted_and_simulated()
+    predicted = model.quadrature(*(value for name, value in rows.items() if name != "charge across Cs in track"))
+    assert predicted == pytest.approx(hold, rel=0.10)
 
 
 def test_budget_predicts_the_noise_testbench():
-    # the committed case is the noise testbench at ff_cold and 85 C on the schematic, which printed 151.5 uV
-    track, _ = read_integrated(CASE / "ff_cold" / "noise_track.txt")
-    hold, _ = read_integrated(CASE / "ff_cold" / "noise_hold.txt")
-    simulated = combine(track, hold)
-    assert simulated == pytest.approx(151.5e-6, rel=1e-3)
-    caps, _ = model.capacitors(CASE / "ff_cold")
-    title, _, _, rows, (_, predicted), _ = model.budget(model.DESIGN, caps)[0]
-    assert title.startswith("noise")
-    assert {"OTA input pair", "OTA loads", "OTA second stage", "OTA sinks", "OTA Rz"} <= {name for name, _ in rows}
-    assert predicted == pytest.approx(simulated, rel=0.10)
+    # every factor comes from the loop testbench's run (operating point, single-device noise, loop gain),
+    # none from the noise testbench
+    rows, predicted, track, hold = predicted_and_simulated()
+    assert {"OTA input pair", "OTA loads", "OTA second stage", "OTA sinks", "OTA Rz"} <= set(rows)
+    assert predicted == pytest.approx(combine(track, hold), rel=0.10)
 
 
 def test_budget_follows_the_rz_term():
-    # doubling Rz times gm6 adds the same kT/Cout power again, so the total must grow
+    # doubling Rz adds 2kT Rz gm6 / Cout again
     caps, _ = model.capacitors(CASE / "ff_cold")
-    base = model.budget(model.DESIGN, caps)[0][4][1]
-    more = model.budget(dict(model.DESIGN, rz_gm6=2 * model.DESIGN["rz_gm6"]), caps)[0][4][1]
-    added = more ** 2 - base ** 2
-    assert added == pytest.approx(2 * model.BOLTZMANN * model.NOISE_KELVIN * model.DESIGN["rz_gm6"]
-                                  / (model.DESIGN["cout"] * model.mim_scale("low")), rel=1e-6)
+    hold = model.read_hold(CASE / "ff_cold")
+    base = model.budget(model.DESIGN, caps, hold)[0][4][1]
+    more = model.budget(model.DESIGN, caps, dict(hold, r_zero=2 * hold["r_zero"]))[0][4][1]
+    cout = model.DESIGN["cout"] * model.mim_scale("low")
+    assert more ** 2 - base ** 2 == pytest.approx(2 * model.BOLTZMANN * model.NOISE_KELVIN * hold["r_zero"]
+                                                  * hold["gm_second"] / cout, rel=1e-6)
 
 
 def test_loop_of_the_plan_values():
