@@ -21,8 +21,8 @@ vp2b p2b 0 pulse({vsup} 0 100n 1n 1n 96n 200n)
 * flip-around network with bench switches standing for the boosted ones
 .model swb sw vt={vsup/2} vh=0 ron=300 roff=1e12
 .subckt holdcm vdd vcm inp inn p1 p1e p1eb p2 p2b
-xbias vdd 0 nbias vbcm bias
-xota vdd 0 sumn sump outp outn cmfb nbias p1e ota
+xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
+xota vdd 0 sumn sump outp outn cmfb nbias p1e ncas pcas ota
 xcmfb vdd 0 p1e p1eb p2 p2b vcm vbcm outp outn cmfb cmfb
 xcsp sump botp sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 MF=1 m=1
 xcsn sumn botn sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 MF=1 m=1
@@ -32,8 +32,8 @@ xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 MF=1 m=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 MF=1 m=1
 s1p botp inp p1 0 swb
 s1n botn inn p1 0 swb
-s2p sump vcm p1e 0 swb
-s2n sumn vcm p1e 0 swb
+s2p sump vr p1e 0 swb
+s2n sumn vr p1e 0 swb
 s3 outp outn p1e 0 swb
 s4p botp outp p2 0 swb
 s4n botn outn p2 0 swb
