@@ -15,8 +15,8 @@ xcsp vr 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 xcsn vr 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrefreshp vbcm 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrefreshn vbcm 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrefreshp vbcm 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrefreshn vbcm 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xbooster vrb 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 .control
@@ -25,12 +25,18 @@ tran 10n 21u 0 20n
 meas tran iref avg i(vmeter) from=19u to=21u
 let iref_ua = 1e6 * iref
 print iref_ua
-* time from the end of the ramp until the reference current last rises through 90% of its final value
-let target = 0.9 * iref
-meas tran up when i(vmeter)=target rise=last
-let bias_up_us = 1e6 * (up - 1u)
-if bias_up_us < 0
-  let bias_up_us = 0
+* time from the end of the ramp until the reference current last rises through 90% of its final value;
+* a bias that never started has no such time and reads 1000 us, past the end of the run
+let bias_up_us = 1000
+if iref_ua > 1
+  let target = 0.9 * iref
+  meas tran up when i(vmeter)=target rise=last
+  let bias_up_us = 1e6 * (up - 1u)
+  if bias_up_us < 0
+    let bias_up_us = 0
+  end
+else
+  echo "the bias did not start: its reference current is $&iref_ua uA"
 end
 meas tran vr_v find v(vr) at=20u
 meas tran vbcm_v find v(vbcm) at=20u
