@@ -1,4 +1,4 @@
-klaxon-hold sfdr: full-scale tone at bin 61 of 128, two periods skipped
+klaxon-hold sfdr: full-scale tone at bin 61 of 128, six periods skipped
 
 .include ../spice/klaxon_hold.spice
 .include phases.inc
@@ -24,12 +24,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(voutp) v(voutn) v(p2) v(vcm) v(xdut.vr)
-tran 0.5n 26u 400n 1n
+* six periods skipped: the samples of the third period still carry the start of the boosters and
+* the CMFB from the operating point, 0.8 mV at ss_cold, which two skipped periods let into the record
+tran 0.5n 26.8u 1.2u 1n
 wrdata sfdr.txt v(voutp) v(voutn) v(p2) v(vcm)
 
 * vr at the last sample, and how far the reset booster's draw has pulled it below its mean
-meas tran vr_sample find v(xdut.vr) at=25795n
-meas tran vr_mean avg v(xdut.vr) from=400n to=26u
+meas tran vr_sample find v(xdut.vr) at=26595n
+meas tran vr_mean avg v(xdut.vr) from=1.2u to=26.8u
 let vr_sample_v = vr_sample
 let vr_sag_mv = 1000 * (vr_mean - vr_sample)
 print vr_sample_v vr_sag_mv

@@ -27,7 +27,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(voutp) v(voutn) v(p2) v(vdd)
-tran 0.5n 10.4u 400n 1n
+* six periods skipped: the samples of the third period still carry the start of the boosters and
+* the CMFB from the operating point, 0.8 mV at ss_cold, which two skipped periods let into the record
+tran 0.5n 11.2u 1.2u 1n
 wrdata spur.txt v(voutp) v(voutn) v(p2) v(vdd)
 .endc
 

@@ -87,6 +87,8 @@ Noise of the OTA
 
 The first OTA set gm1 near 0.7 mS by degeneration, which left the loads, the tail halves and the sinks with too much gm relative to the input pair. In a block testbench its own hold noise was 205 µV. The second OTA drops the degeneration, shares one source node between the tail halves so their noise stays common mode, makes the input pair 0.6 µm long, the sinks 10/1.5 and the Miller capacitors 6 pF per side. Its own noise fell to 133 µV in the block testbench. The second-stage PMOS and Rz remain at about 45 µV per side each, close to kT/C of the output load, and did not fall with any size tried. With this OTA the whole IP gives 140 to 148 µV at tt and ss and 158 µV at ff_cold (85 C), so the row still misses at ff_cold. A compensation without a series Rz (for example cascode compensation) or more output capacitance is the next step. The error budget (``python3 -m klaxon.budget``) counts the input pair alone in its OTA terms, 2kT/(β·Cc) and 2kT/Cout, so it reads 123 µV in total and does not predict this miss.
 
+The OTA was then redesigned with a cascoded tail and cascoded loads for the common-mode loop (see the design review, C1). Three more attempts at ff_cold and 85 C followed. Sinks of 2/1 units with Rz 1 µm wide gave 179.1 µV (sinks 54 µV and Rz 56 µV a side). Sinks of 2/2 with Rz 2 µm wide gave 154.6 µV. Sinks of 2/3 with Rz 4 µm wide gave 151.5 µV, and the smaller Rz left less phase margin, which raised the input pair's share from 53 to 57 µV. The sinks then became 1/1.5 units for the common-mode loop (see below), and the noise reads 149.4 µV at ff_cold, which meets the row by 0.6 µV.
+
 Bootstrap stress in the first hold from an all-zero start
 ---------------------------------------------------------
 
@@ -131,7 +133,7 @@ To take Rz out of the noise, the Miller capacitors were moved to the sources of 
 Loop testbench operating point at ss_cold
 -----------------------------------------
 
-With the open-loop copy of the OTA that measures the gain at both ends of the summing-node span, the first ss_cold run of the loop testbench fell back to a transient operating point with the summing nodes at -0.28 V, and the guard stopped it at 2370 mV. Operating-point guesses (.nodeset) on the open-loop copy's nodes brought the drift to 1.6 mV.
+With the open-loop copy of the OTA that measures the gain at both ends of the summing-node span, the ss_cold run of the loop testbench fell back to a transient operating point with the summing nodes at -0.28 V, and the guard stopped it at 2370 mV. The failure showed only under the ngbehavior=hsa that signoff sets. More gmin and source steps made ss_cold converge but broke ff_cold, and itl1=500 alone, rshunt or more source steps did not help. Operating-point guesses on the open-loop copy's nodes and on the bias nodes, with itl1=500, converge at every corner, 1.9 to 2.6 mV from the transient.
 
 Open-loop gain at the top of the summing-node span
 --------------------------------------------------
@@ -142,3 +144,29 @@ Output common mode and start-up with long sinks
 -----------------------------------------------
 
 The second-stage sinks became twenty 2/3 units per side to lower their noise, which put about 2 pF of gate on the CMFB node against 100 fF sense and 200 fF refresh capacitors. The refresh capacitors then moved the CMFB node by about a tenth of its error each period. With a full-scale tone the output common mode at the sample read 82 mV at tt and 50 mV at ss_cold (the output common-mode row allows 30 mV), and from an all-zero start the summing nodes followed the railing outputs to 1.97 V in hold, so the summing-node switch saw 174 mV of excess stress at tt. The refresh capacitors are 22 by 22 µm (about 1 pF), which gives 4.2 mV at tt and 5.2 mV at ss_cold and brings the stress at tt to 51 mV. The average vcm current stays at 3.3 µA at tt.
+
+Common-mode loop gain near one with long sinks
+----------------------------------------------
+
+With the sinks at twenty 2/3 units per side their gates, about 1.3 pF, took the CMFB node against 0.1 pF sense capacitors, so in hold the common-mode loop at the OTA outputs had a gain of 1.009 at 1 kHz at ff_cold (1.28 at tt) and crossed unity near 0.16 MHz, far too slow for a 100 ns hold. Its 169 degrees of margin was a loop that hardly acted. Sinks of 1/1.5 units keep the W/L and take a quarter of the gate area, which gives a gain of 2.8 to 4.7 at 1 kHz and a single crossing at 1.3 to 2.0 MHz. The noise rose from 148.8 to 149.3 µV.
+
+Output common mode at the first counted sample
+----------------------------------------------
+
+The output common mode at the first sample after the two skipped periods stood 25 to 54 mV from vcm, against 1 to 7 mV in steady state, because the CMFB refresh capacitors started empty in the operating point. start.inc now sets their plates near vcm and vbcm, and the worst sample lies 4.1 to 11.4 mV from vcm.
+
+Error budget with textbook noise factors
+----------------------------------------
+
+With γ = 2/3 for the saturated devices, shot noise for the weak-inversion pair and a noise bandwidth of ωu/4, the budget read 97 to 100 µV of hold noise against 134.7 µV simulated. The kit's noise model gives the input pair about 2.3 times 4kT·gm and the sinks about 3.5 times, and a two-pole estimate had put the second stage's bandwidth too low. The loop testbench now prints each kind of device's drain noise from a single copy at the OTA's bias and the loop gain itself, and the budget integrates the measured closed-loop response. Its hold total lies within 0.4% of the simulation, although single terms differ by up to 47%.
+
+Input bootstrap stress on the extracted core
+--------------------------------------------
+
+On the extracted core the input bootstraps' M4 and M8 saw 1.81 V at ss_cold at every turn-on, 189 mV over the limit, against 69 mV with the schematic core. As p1 rises, M5 dumps pgate's charge into cbot and M6 pulls cbot toward the input before M8 conducts, because pgate must first fall by the PMOS threshold of about 1.05 V at ss_cold, so ctop rose about 0.15 V above vdd while the gate node was still off. The falling p1b also kicked the gate node 60 mV below ground through 2.8 fF of wiring and through gdis. The extraction gave cbot only 19 fF to vss against the 30 fF estimate. A narrower or longer M6 changed nothing. The attempts, each simulated at ss_cold:
+
+1. M14 at 3, 4 and 5 µm, which pulls gdis and the gate node up as p1b falls, brought M4 and M8 to 1.75, 1.72 and 1.71 V, but at 5 µm M9 and M13 became the worst devices at turn-off.
+2. Moving the gate track away from p1b and pgate, behind vdd, took 22 mV off on its own.
+3. A 4.5 by 4.5 µm MIM on cbot brought the core to 1.68 V but raised the flip switches' M7, which use the same cell, from 1.73 to 1.81 V at start-up, so it was withdrawn. M10 at 2.5 µm and M7 or M12 changed alone each moved the excess between the core and the flip switches.
+
+M14 at 4 µm, M7 at 10 µm and M12 at 12 µm with the rerouted gate track give 87.1 mV at ss_cold for the whole stress testbench, with the input bootstraps' M9 and M13 at turn-off the worst devices.
