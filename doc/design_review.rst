@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Unless a row names another run, every figure comes from the whole sign-off run of revision 7f1da8e (``make signoff``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Unless a row names another run, every figure comes from the whole sign-off run of revision 20404ad (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - At ss_cold (1.62 V, -40 C) no plain gate or transmission gate conducts between about 0.7 and 1.05 V, so summing-node, flip and CMFB switches would stall.
      - breaks function at ss_cold
      - The flip switches are tracking bootstraps on p2. The summing-node switches hang on a gate_booster riding on vr's own copy (vrb), and the output short and every CMFB switch on gate_boosters riding on vcm.
-     - ``make switches CORNER=ss_cold``: input and flip bootstraps at most 98.5 Ω over 0.6 to 1.2 V (limits 150 and 500 Ω), summing-node switch 138 Ω with its terminals at 1.1 V (200 Ω), output short 309 Ω (500 Ω). sfdr and settling at ss_cold: 89.9 dB and 64.8 ns.
+     - ``make switches CORNER=ss_cold``: input and flip bootstraps at most 98.5 Ω over 0.6 to 1.2 V (limits 150 and 500 Ω), summing-node switch 138 Ω with its terminals at 1.1 V (200 Ω), output short 309 Ω (500 Ω). sfdr and settling at ss_cold: 104.3 dB and 64.8 ns.
    * - R3
      - The summing-node switch carries Cs·dv/dt when p1e opens, and a gate drive that follows the rippled clock level modulates its resistance, giving products near -55 dBFS.
      - misses supply_spur
      - Boosted summing-node switches of at most 200 Ω, with the resistance change under 50 mVpp of ripple at most 20 Ω. The spur bench keeps the clock high levels on the rippled vdd.
-     - ``make switches CORNER=ss_cold``: the summing-node switch changes by 9.7 Ω over 50 mVpp of ripple (limit 20 Ω). spur testbench: -75.1 dBFS worst over five mismatch samples at four corners. The halved-resistance repeat has not been run and is listed as pending.
+     - ``make switches CORNER=ss_cold``: the summing-node switch changes by 9.7 Ω over 50 mVpp of ripple (limit 20 Ω). spur testbench: -75.6 dBFS worst over five mismatch samples at four corners (ss_hot). The halved-resistance repeat has not been run and is listed as pending.
    * - R4
      - M3's gate is doubled to VDD·(1 + kd) while C3 holds only k·VDD - (1 - k)·vin, and from a DC start the first clock edge overstresses the doubler.
      - overstresses a device
@@ -66,12 +66,12 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The port table set no limit on the input common mode. An input common mode of 1.05 V puts the summing nodes at 0.75 V in hold, which shuts off the OTA tail at ss_cold.
      - misses settling and sfdr off-centre
      - The input common mode is limited to vcm ± 50 mV in the port table, and the settling bench applies both ends of that range.
-     - settling at both ends of the range: 38.6 to 64.8 ns. The project's row sfdr_off_centre runs the sfdr testbench at 0.85 and 0.95 V: 89.4 dB at the least (ss_cold).
+     - settling at both ends of the range: 38.6 to 64.8 ns. The project's row sfdr_off_centre runs the sfdr testbench at 0.85 and 0.95 V: 98.8 dB at the least (ss_hot).
 
 Review of the first circuit
 ---------------------------
 
-The first transistor-level circuit was read and simulated at single corners by two reviews, one of the circuit and one of the testbenches and measurements, each finding reproduced in a run or from the netlist. A further review of the change to a separate summing-node level (A1 to A4) followed. Every figure below comes from the whole sign-off run of revision 7f1da8e unless the row names another run.
+The first transistor-level circuit was read and simulated at single corners by two reviews, one of the circuit and one of the testbenches and measurements, each finding reproduced in a run or from the netlist. A further review of the change to a separate summing-node level (A1 to A4) followed. Every figure below comes from the whole sign-off run of revision 20404ad unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The first transistor-level circuit was read and simulated at single corners by t
      - At ff, 1.98 V and 85 C the output common mode stood 74 mV above vcm, because the vbcm replica was no unit of the OTA's sinks.
      - output leaves its range
      - vbcm from a stack of the OTA's own units into one sink unit, and the project's row output_common_mode (at most 30 mV at the sample).
-     - sfdr testbench: 7.5, 4.1, 4.7 and 11.4 mV at the four corners.
+     - sfdr testbench: 7.5, 1.2, 4.7 and 11.4 mV at the four corners.
    * - C5
      - The SFDR measurement judged dBc only, and sampled a record with p2 inverted without an error.
      - false pass
@@ -126,7 +126,7 @@ The first transistor-level circuit was read and simulated at single corners by t
      - The transient testbenches tie the CMFB node in the operating point, which could hide the bias's slow start.
      - hides start-up behaviour
      - The tie stays an operating-point aid, and the IP's own start is shown.
-     - C9_RESULT
+     - The sfdr testbench's deck as signoff wrote it for revision 7f1da8e (the same circuit) was run with plain ngspice at tt and ss_cold without the tie (its five lines taken out) and with ten periods skipped, and compared with the tied sign-off figures of revision 20404ad, which skip six. tt: 109.05 dB untied against 108.65 dB tied, within 0.4 dB. ss_cold: 105.40 dB untied against 104.27 dB tied, 1.1 dB apart, just outside the 1 dB asked, at a level 38 dB above the limit. The same ss_cold deck with the tie and ten periods skipped gave 103.54 dB, so the tie itself moves this figure by 1.9 dB near 104 dB. The first such run, with two periods skipped, had found the third period's sample 0.8 mV off at ss_cold, which held the tied figure to 89.9 dB, so the sfdr and spur testbenches now skip six periods.
    * - C10
      - The startup testbench loaded the bias with one device instead of its next stage.
      - breaks the loading rule
@@ -136,7 +136,7 @@ The first transistor-level circuit was read and simulated at single corners by t
      - The summing-node common mode in hold spans vr ± 80 mV, and at ss_cold the first cut's first-stage outputs at 0.41 V left the tail 110 mV against 160 mV needed.
      - misses settling and sfdr at the ends of the input range
      - Short PMOS loads that put the first-stage outputs at 0.544 V at ss_cold, an input pair 0.9 µm long, every device saturated over vr ± 90 mV.
-     - loop testbench: open-loop gain 68.4 to 72.0 dB at vr ± 90 mV over the corners. sfdr at input common modes of 0.85 and 0.95 V: 89.4 dB at the least.
+     - loop testbench: open-loop gain 68.4 to 72.0 dB at vr ± 90 mV over the corners. sfdr at input common modes of 0.85 and 0.95 V: 98.8 dB at the least.
    * - A2
      - The tail's Vdsat grows from ss_cold to ss_hot, so a fixed offset in vr would leave the tail in its knee at ss_hot.
      - misses cm_phase_margin at ss_hot
@@ -146,7 +146,7 @@ The first transistor-level circuit was read and simulated at single corners by t
      - The booster riding on vr draws a 0.7 mA peak at the p1e fall, which pulls a weak vr low at the sample.
      - narrows A1 and A2
      - The reset booster rides on its own copy of vr (vrb), and vr carries a 1.8 pF MIM.
-     - sfdr testbench: vr at the sample lies 0.5 to 1.7 mV below its mean.
+     - sfdr testbench: vr at the sample lies 0.25 to 0.55 mV below its mean.
    * - A4
      - A MIM load on a booster's gate line lowered k but moved the excess stress into the booster's own M5.
      - misses bootstrap_stress
