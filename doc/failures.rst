@@ -170,3 +170,8 @@ On the extracted core the input bootstraps' M4 and M8 saw 1.81 V at ss_cold at e
 3. A 4.5 by 4.5 µm MIM on cbot brought the core to 1.68 V but raised the flip switches' M7, which use the same cell, from 1.73 to 1.81 V at start-up, so it was withdrawn. M10 at 2.5 µm and M7 or M12 changed alone each moved the excess between the core and the flip switches.
 
 M14 at 4 µm, M7 at 10 µm and M12 at 12 µm with the rerouted gate track give 87.1 mV at ss_cold for the whole stress testbench, with the input bootstraps' M9 and M13 at turn-off the worst devices.
+
+Start of the sfdr record from the operating point
+-------------------------------------------------
+
+With two periods skipped, the first sample of the sfdr record at ss_cold stood 0.8 mV from a fitted sine and the second 0.2 mV, while the rest lay within 30 µV. The boosters' capacitors and the CMFB start from the operating point, and at ss_cold they take a few periods to reach their steady charge. That one sample held the SFDR at ss_cold to 89.9 dB, where a run with ten periods skipped read 104 to 105 dB. The sfdr and spur testbenches now skip six periods, and the SFDR at ss_cold reads 104.3 dB.
