@@ -39,11 +39,22 @@ Every figure below comes from the whole sign-off run of revision 20404ad (`signo
 
 The core's own row comes from `signoff run signoff/sh_core.toml` of revision 7f1da8e, whose core is the same, which also passes DRC (Magic and KLayout) with no error and LVS with a match. Its figure is the voltage across each sampling capacitor, which includes the share of the input switch's turn-off charge that the floating bottom plate passes to the top plate's parasitic, so it reads well below the whole circuit, where the summing node's charge is what reaches the output.
 
-SCHEMATIC_COMPARISON
+The extraction changes the whole circuit's figures little. The table compares the same revision with sh_core from its schematic (`signoff sim signoff/klaxon_hold.toml sfdr --schematic --at incm=0.9`, and `stress spur --schematic --samples 0`) and from its extraction (the sign-off run above, and `spur --samples 0` for the spur without mismatch).
+
+| Figure | View of sh_core | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| SFDR (dB) | schematic | 107.6 | 110.5 | 98.5 | 112.7 |
+| SFDR (dB) | extracted | 108.7 | 104.3 | 99.6 | 115.0 |
+| Bootstrap stress above vdd (mV) | schematic | 15.0 | 63.6 | 60.0 | 10.9 |
+| Bootstrap stress above vdd (mV) | extracted | 14.1 | 87.1 | 50.5 | 11.2 |
+| Supply spur, nominal (dBFS) | schematic | -86.4 | -78.4 | -77.6 | -93.3 |
+| Supply spur, nominal (dBFS) | extracted | -85.1 | -77.1 | -76.4 | -93.2 |
+
+The extraction adds 24 mV of stress at ss_cold, on the input bootstraps' M9 and M13 at turn-off, and about 1.3 dB to the spur at the slow corners.
 
 The stress row's figure is the worst peak of the whole 2 µs run from an all-zero start. At every corner that peak recurs in steady state, so the figure after the first microsecond is the same within 0.3 mV (13.9, 87.0, 50.5 and 11.2 mV), on the input bootstraps' M13 at the slow corners and on M7 of a CMFB booster at tt and ff_cold. The input bootstraps' gate node carries about 62 fF on the extraction (21 fF of wiring, read from the charge-sharing ratio k of 0.85 at ff_cold), more than the 55 fF the plan allows, and this stands in the pending list. vr at the sample is 1.062, 1.010, 1.091 and 1.035 V at the four corners, and the reset booster pulls it 0.25 to 0.55 mV below its mean. The loop testbench also gives the open-loop gain at vr - 90 mV and vr + 90 mV, 68.4 dB at the least (ss_cold, top of the span), and the inner common-mode loop gain, 0.137 at the most (ss_cold, bottom of the span) against 0.5.
 
-CROSSINGS
+Each block's testbench was also run at the four crossings of the specification's ranges (ss at 1.98 V and -40 C, ff at 1.62 V and 85 C, and each process with the opposite passives), as doc/crossings.rst records with every figure. Every block works there. The CMFB testbench misses its 10 mV recovery criterion at ff, 1.62 V and 85 C (15.1 mV), while the whole circuit at that crossing holds its output common mode 15.6 mV from vcm with 102.5 dB of SFDR, and this stands in the pending list.
 
 ## CPU time
 
