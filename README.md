@@ -39,7 +39,7 @@ Every figure below comes from the whole sign-off run of revision 20404ad (`signo
 
 The core's own row comes from `signoff run signoff/sh_core.toml` of revision 7f1da8e, whose core is the same, which also passes DRC (Magic and KLayout) with no error and LVS with a match. Its figure is the voltage across each sampling capacitor, which includes the share of the input switch's turn-off charge that the floating bottom plate passes to the top plate's parasitic, so it reads well below the whole circuit, where the summing node's charge is what reaches the output.
 
-The extraction changes the whole circuit's figures little. The table compares the same revision with sh_core from its schematic (`signoff sim signoff/klaxon_hold.toml sfdr --schematic --at incm=0.9`, and `stress spur --schematic --samples 0`) and from its extraction (the sign-off run above, and `spur --samples 0` for the spur without mismatch).
+The extraction moves the SFDR by at most 6 dB, far above the limit, and the other figures less. The table compares the same revision with sh_core from its schematic (`signoff sim signoff/klaxon_hold.toml sfdr --schematic --at incm=0.9`, and `stress spur --schematic --samples 0`) and from its extraction (the sign-off run above, and `spur --samples 0` for the spur without mismatch).
 
 | Figure | View of sh_core | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
