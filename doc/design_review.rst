@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The summing-node switch carries Cs·dv/dt when p1e opens, and a gate drive that follows the rippled clock level modulates its resistance, giving products near -55 dBFS.
      - misses supply_spur
      - Boosted summing-node switches of at most 200 Ω, with the resistance change under 50 mVpp of ripple at most 20 Ω. The spur bench keeps the clock high levels on the rippled vdd.
-     - ``make switches CORNER=ss_cold``: the summing-node switch changes by 9.7 Ω over 50 mVpp of ripple (limit 20 Ω). spur testbench: -75.6 dBFS worst over five mismatch samples at four corners (ss_hot). The halved-resistance repeat has not been run and is listed as pending.
+     - ``make switches CORNER=ss_cold``: the summing-node switch changes by 9.7 Ω over 50 mVpp of ripple (limit 20 Ω). spur testbench: -75.6 dBFS worst over five mismatch samples at four corners (ss_hot). The repeat with the summing-node switches twice as wide (``signoff sim signoff/klaxon_hold.toml spur --samples 0`` on a copy with Mtopp and Mtopn at 20 µm) moved the spur from -85.1 to -86.7 dBFS at tt and from -77.1 to -78.3 dBFS at ss_cold, about 1.3 dB, not 6 dB, so this path does not dominate. The largest spur lies at bin 22, the tone plus the ripple folded, a modulation of the signal path by the supply.
    * - R4
      - M3's gate is doubled to VDD·(1 + kd) while C3 holds only k·VDD - (1 - k)·vin, and from a DC start the first clock edge overstresses the doubler.
      - overstresses a device
