@@ -7,6 +7,7 @@ import numpy as np
 
 from klaxon import MeasurementError, figure_lines, run, signoff_file
 from klaxon.opcheck import check_log
+from klaxon.records import text_lines
 
 LOOPS = {"loop_dm": ("pm_deg", "crossover_mhz"), "loop_cm": ("cm_pm_deg", "cm_crossover_mhz")}
 FIRST_FREQUENCY = 1e3
@@ -15,15 +16,7 @@ FIRST_FREQUENCY = 1e3
 def read_loop(path, names=tuple(LOOPS)):
     """The complex loop gains that wrdata writes with wr_singlescale and wr_vecnames: frequency, then real and imaginary parts."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path} is not a text record") from None
-    if not text.strip():
-        raise MeasurementError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise MeasurementError(f"{path} is truncated: its last line has no end")
-    lines = text.split("\n")[:-1]
+    lines = text_lines(path)
     header = lines[0].split()
     expected = ["frequency"] + [name for name in names for _ in range(2)]
     if header != expected:

@@ -91,8 +91,8 @@ def _numbers(words):
     return True
 
 
-def read_wrdata(path):
-    """A record written by wrdata with wr_singlescale and wr_vecnames."""
+def text_lines(path):
+    """The lines of a whole text record, which must end with a line end."""
     try:
         with open(path, encoding="ascii") as file:
             text = file.read()
@@ -102,7 +102,12 @@ def read_wrdata(path):
         raise MeasurementError(f"{path} is empty")
     if not text.endswith("\n"):
         raise MeasurementError(f"{path} is truncated: its last line has no end")
-    lines = text.split("\n")[:-1]
+    return text.split("\n")[:-1]
+
+
+def read_wrdata(path):
+    """A record written by wrdata with wr_singlescale and wr_vecnames."""
+    lines = text_lines(path)
     names = lines[0].split()
     if not names or re.fullmatch(r"[-+.\deE]+", names[0]):
         raise MeasurementError(f"{path} has no line of column names")
