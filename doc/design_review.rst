@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - In hold the summing nodes and the CMFB node see only capacitors and off switches, so the operating point of .ac and .noise is undefined and the OTA rails.
      - misses phase_margin, cm_phase_margin, noise
      - Bench-only noiseless paths that act below 100 Hz. Each summing node follows its output as its sampling capacitor does, and the CMFB node is tied stiffly, behind a 0.2 mHz filter, to the output common mode that the transient reached. The bootstrapped gates are held at their transient level through 100 kΩ, because 1 GΩ loses to the precharge path at DC. The loop and noise decks stop with an error when the operating point lies more than 20 mV from the transient at the same phase, and the post script fails when ngspice fell back to a transient operating point.
-     - Plain 1 GΩ paths to fixed levels left the common mode open at DC and the guard stopped the run at 99 mV (see the design failures). With the charge-following paths the operating points lie within 2 to 7 mV of the transient, the gates of the switches that are on included.
+     - Plain 1 GΩ paths to fixed levels left the common mode open at DC and the guard stopped the run at 99 mV (see the design failures). With the charge-following paths the operating points lie within 1.9 to 2.6 mV of the transient in the loop testbench and within 2.6 to 7.0 mV in the noise testbench, the gates of the switches that are on included.
    * - R6
      - An output stuck at a rail never leaves its band and reads as settled at once.
      - false pass
@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - R8
      - The first run plan overran CI's time.
      - overruns CI
-     - Start from an operating point and skip two periods, five mismatch samples, a 180 CPU-minute budget.
-     - Whole sign-off of both configurations: about 97 CPU minutes, 14 minutes on 8 cores (README, CPU time)
+     - Start from an operating point and skip a few periods (six in the sfdr and spur testbenches, see C9), five mismatch samples, a 180 CPU-minute budget.
+     - Whole sign-off of both configurations: about 86 CPU minutes, 12 minutes on 8 cores (README, CPU time)
    * - R9
      - Slew and the second pole were sized at tt only.
      - loses margin
