@@ -23,7 +23,7 @@ bsampled sampled 0 v = v(xdut.botp) - v(xdut.topp) - v(xdut.botn) + v(xdut.topn)
 * is tied stiffly, through a 0.2 mHz filter, to the output common mode of the transient, as the
 * switched-capacitor CMFB holds it
 .param topp_dc=0.9 topn_dc=0.9 outp_dc=0.9 outn_dc=0.9 cmfb_dc=0.75 follow=0
-.param inp_dc=2.4 inn_dc=2.4 flipp_dc=2.4 flipn_dc=2.4 boost_dc=2.4 short_dc=2.4
+.param rgate=1e15 inp_dc=0 inn_dc=0 flipp_dc=2.4 flipn_dc=2.4 boost_dc=2.4 short_dc=2.4
 btopp_dc ntopp 0 v = {topp_dc} + {follow} * (v(voutp) - {outp_dc})
 btopn_dc ntopn 0 v = {topn_dc} + {follow} * (v(voutn) - {outn_dc})
 bcmfb_sense ncmfb_sense 0 v = {cmfb_dc} + 50 * (v(voutp) + v(voutn) - {outp_dc} - {outn_dc})
@@ -42,12 +42,15 @@ vshort_dc nshort 0 {short_dc}
 rtopp_dc ntopp xdut.topp 1g noisy=0
 rtopn_dc ntopn xdut.topn 1g noisy=0
 rcmfb_dc ncmfb xdut.cmfb 100g noisy=0
-rinp_dc ninp xdut.xcore.xbootp.gate 100k noisy=0
-rinn_dc ninn xdut.xcore.xbootn.gate 100k noisy=0
-rflipp_dc nflipp xdut.xflip.xflipp.gate 100k noisy=0
-rflipn_dc nflipn xdut.xflip.xflipn.gate 100k noisy=0
-rboost_dc nboost xdut.xflip.reset_gate 100k noisy=0
-rshort_dc nshort xdut.xflip.short_gate 100k noisy=0
+* the gate holds are open in the transient and close to 100 kohm for the operating points. The core
+* is simulated from its extraction, where the input bootstraps' gate nets are xbootp_gate and
+* xbootn_gate; a misnamed net would float on its own and read 0 V, which the track guard refuses
+rinp_dc ninp xdut.xcore.xbootp_gate {rgate} noisy=0
+rinn_dc ninn xdut.xcore.xbootn_gate {rgate} noisy=0
+rflipp_dc nflipp xdut.xflip.xflipp.gate {rgate} noisy=0
+rflipn_dc nflipn xdut.xflip.xflipn.gate {rgate} noisy=0
+rboost_dc nboost xdut.xflip.reset_gate {rgate} noisy=0
+rshort_dc nshort xdut.xflip.short_gate {rgate} noisy=0
 
 .control
 * track state 90 ns into the tenth period, hold state at 195 ns
@@ -70,9 +73,9 @@ meas tran h_topn find v(xdut.topn) at=1995n
 set h_topn = "$&h_topn"
 meas tran h_cmfb find v(xdut.cmfb) at=1995n
 set h_cmfb = "$&h_cmfb"
-meas tran t_inp find v(xdut.xcore.xbootp.gate) at=1890n
+meas tran t_inp find v(xdut.xcore.xbootp_gate) at=1890n
 set t_inp = "$&t_inp"
-meas tran t_inn find v(xdut.xcore.xbootn.gate) at=1890n
+meas tran t_inn find v(xdut.xcore.xbootn_gate) at=1890n
 set t_inn = "$&t_inn"
 meas tran t_boost find v(xdut.xflip.reset_gate) at=1890n
 set t_boost = "$&t_boost"
@@ -84,9 +87,9 @@ meas tran t_flipp find v(xdut.xflip.xflipp.gate) at=1890n
 set t_flipp = "$&t_flipp"
 meas tran t_flipn find v(xdut.xflip.xflipn.gate) at=1890n
 set t_flipn = "$&t_flipn"
-meas tran h_inp find v(xdut.xcore.xbootp.gate) at=1995n
+meas tran h_inp find v(xdut.xcore.xbootp_gate) at=1995n
 set h_inp = "$&h_inp"
-meas tran h_inn find v(xdut.xcore.xbootn.gate) at=1995n
+meas tran h_inn find v(xdut.xcore.xbootn_gate) at=1995n
 set h_inn = "$&h_inn"
 meas tran h_boost find v(xdut.xflip.reset_gate) at=1995n
 set h_boost = "$&h_boost"
@@ -102,6 +105,10 @@ meas tran h_outn find v(voutn) at=1995n
 set h_outn = "$&h_outn"
 
 * track
+if $t_inp < 1.5 | $t_inn < 1.5
+  echo "Error: an input switch gate reads $t_inp V and $t_inn V in track, not boosted, so the deck does not reach it"
+end
+alterparam rgate = 100k
 alterparam topp_dc = $t_topp
 alterparam topn_dc = $t_topn
 alterparam cmfb_dc = $t_cmfb
@@ -121,11 +128,11 @@ let next = abs(v(xdut.botp) - $t_botp)
 if next > drift
   let drift = next
 end
-let next = abs(v(xdut.xcore.xbootp.gate) - $t_inp)
+let next = abs(v(xdut.xcore.xbootp_gate) - $t_inp)
 if next > drift
   let drift = next
 end
-let next = abs(v(xdut.xcore.xbootn.gate) - $t_inn)
+let next = abs(v(xdut.xcore.xbootn_gate) - $t_inn)
 if next > drift
   let drift = next
 end

@@ -16,7 +16,7 @@ A weak-inversion input pair wide enough for the tail's headroom gave 1.3 to 2 mS
 CMFB too slow to recover from a rail
 ------------------------------------
 
-With 50 fF refresh capacitors the sense capacitors and the sink gates kept about 0.65 of the common-mode error each period, which left 14 mV after 10 periods from the low rail. The refresh capacitors are 200 fF.
+With 50 fF refresh capacitors the sense capacitors and the sink gates kept about 0.65 of the common-mode error each period, which left 14 mV after 10 periods from the low rail. The refresh capacitors were raised to 200 fF, and later to 1 pF (see Output common mode and start-up with long sinks).
 
 Output common mode off by 9 to 15 mV
 ------------------------------------
@@ -41,7 +41,7 @@ The first settling measurement ran to the midpoint of p2's fall. The flip switch
 OTA memory through the track phase
 ----------------------------------
 
-The outputs are shorted together in track, but the first stage of the OTA kept the previous hold's differential level. Its outputs see only the Miller capacitors and the 500 kΩ common-mode sense resistors, whose time constant is near 1 µs. When p1e opened, the second stage drove the outputs back toward the previous sample, so each hold started about 0.48 V on the wrong side and slewed about 1.07 V. Settling at ss_cold was 78 ns against 80 ns, and the gain error was -0.65%, the share of the previous sample that remained. An NMOS on p1e now shorts the two first-stage outputs in track. Its plain gate is enough because those nodes sit below 0.8 V at every corner. The gain error fell to -0.04% and settling at tt to 45 ns.
+The outputs are shorted together in track, but the first stage of the OTA kept the previous hold's differential level. Its outputs see only the Miller capacitors and the 500 kΩ common-mode sense resistors, whose time constant is near 1 µs. When p1e opened, the second stage drove the outputs back toward the previous sample, so each hold started about 0.48 V on the wrong side and slewed about 1.07 V. Settling at ss_cold was 78 ns against 80 ns, and the gain error was -0.65%, the share of the previous sample that remained. An NMOS on p1e now shorts the two first-stage outputs in track. Its plain gate is enough because those nodes sit 0.84 to 1.08 V below vdd at every corner (0.54 V at ss_cold, 0.94 V at ff_cold, in the loop testbench's hold operating points of revision 20404ad). The gain error fell to -0.04% and settling at tt to 45 ns.
 
 Slow common-mode start in the settling bench
 --------------------------------------------

@@ -279,18 +279,18 @@ C {lab_pin.sym} 640 630 0 1 {name=l62 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 640 690 0 1 {name=l63 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 620 660 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {rz} 680 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 660 0 0 {name=C3 model=cap_mim_m3_1 W=38.73 L=38.73 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 660 0 0 {name=C3 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 630 0 1 {name=l65 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 960 690 0 1 {name=l66 sig_type=std_logic lab=outp}
-T {miller, two 3p units a side} 1000 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 660 0 0 {name=C4 model=cap_mim_m3_1 W=38.73 L=38.73 MF=1 spiceprefix=X}
+T {miller, two 3.2p units a side against the hold noise} 1000 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 660 0 0 {name=C4 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 630 0 1 {name=l67 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1280 690 0 1 {name=l68 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=C5 model=cap_mim_m3_1 W=38.73 L=38.73 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=C5 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 850 0 1 {name=l69 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 0 910 0 1 {name=l70 sig_type=std_logic lab=outn}
 T {miller} 40 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 880 0 0 {name=C6 model=cap_mim_m3_1 W=38.73 L=38.73 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 880 0 0 {name=C6 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 850 0 1 {name=l71 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 320 910 0 1 {name=l72 sig_type=std_logic lab=outn}
 C {capa.sym} 640 880 0 0 {name=cwire_outp

@@ -1,5 +1,5 @@
 * run at tt
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .option seed=1 reltol=1e-4
 .temp 27
 .param vdd=1.8
