@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-Each block's testbench was run once at the four crossings that the specification's ranges allow, outside CI, with ``make crossings`` (which runs ``make checks CORNER=NAME`` for each crossing and writes ``build/crossings_NAME.log``) on revision 7f1da8e. Every figure below comes from the schematics of the blocks with estimated wire loads. The crossings are:
+Each block's testbench was run once at the four crossings that the specification's ranges allow, outside CI, with ``make crossings`` (which runs ``make checks CORNER=NAME`` for each crossing and writes ``build/crossings_NAME.log``) on revision 7f1da8e, whose Miller capacitors were 6.0 pF a side (6.4 pF since revision fd53942). Every figure below comes from the schematics of the blocks with estimated wire loads. The crossings are:
 
 .. list-table::
    :header-rows: 1

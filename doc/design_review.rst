@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Unless a row names another run, every figure comes from the whole sign-off run of revision 20404ad (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Unless a row names another run, every figure comes from the whole sign-off run of revision fd53942 (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The CMFB drove the first-stage PMOS loads, so the common-mode path from the CMFB node to the outputs inverted twice and the loop latched to a rail in the first hold.
      - breaks function
      - The CMFB node drives the second-stage NMOS sinks (one inversion). The first stage sets its own common mode at its load gates through 500 kΩ res_high_po sense resistors.
-     - The loop testbench fails unless each loop is negative at 1 kHz, crosses unity once and stays below it above the crossing. The common-mode loop, broken at the OTA outputs, has 96.2 to 99.3 degrees of margin at the four corners. ``make cmrecovery CORNER=...`` starts the whole IP from a 50 mV common-mode offset and from both rails. After 10 periods the output common mode stands 5.8, -1.3, 2.6 and 10.3 mV from vcm at tt, ss_cold, ss_hot and ff_cold, the same from all three starts, so the loop recovers and what remains is the static offset of the CMFB's level shift. ff_cold misses the 10 mV criterion by 0.3 mV, which stands in the pending list.
+     - The loop testbench fails unless each loop is negative at 1 kHz, crosses unity once and stays below it above the crossing. The common-mode loop, broken at the OTA outputs, has 96.1 to 99.2 degrees of margin at the four corners. ``make cmrecovery CORNER=...`` on revision e7d20b4 starts the whole IP from a 50 mV common-mode offset and from both rails. After 10 periods the output common mode stands 5.8, -1.3, 2.6 and 10.3 mV from vcm at tt, ss_cold, ss_hot and ff_cold, the same from all three starts, so the loop recovers and what remains is the static offset of the CMFB's level shift. ff_cold misses the 10 mV criterion by 0.3 mV, which stands in the pending list.
    * - R2
      - At ss_cold (1.62 V, -40 C) no plain gate or transmission gate conducts between about 0.7 and 1.05 V, so summing-node, flip and CMFB switches would stall.
      - breaks function at ss_cold
      - The flip switches are tracking bootstraps on p2. The summing-node switches hang on a gate_booster riding on vr's own copy (vrb), and the output short and every CMFB switch on gate_boosters riding on vcm.
-     - ``make switches CORNER=ss_cold``: input and flip bootstraps at most 98.5 Ω over 0.6 to 1.2 V (limits 150 and 500 Ω), summing-node switch 138 Ω with its terminals at 1.1 V (200 Ω), output short 309 Ω (500 Ω). sfdr and settling at ss_cold: 104.3 dB and 64.8 ns.
+     - ``make switches CORNER=ss_cold``: input and flip bootstraps at most 98.5 Ω over 0.6 to 1.2 V (limits 150 and 500 Ω), summing-node switch 138 Ω with its terminals at 1.1 V (200 Ω), output short 309 Ω (500 Ω). sfdr and settling at ss_cold: 103.3 dB and 69.9 ns.
    * - R3
      - The summing-node switch carries Cs·dv/dt when p1e opens, and a gate drive that follows the rippled clock level modulates its resistance, giving products near -55 dBFS.
      - misses supply_spur
      - Boosted summing-node switches of at most 200 Ω, with the resistance change under 50 mVpp of ripple at most 20 Ω. The spur bench keeps the clock high levels on the rippled vdd.
-     - ``make switches CORNER=ss_cold``: the summing-node switch changes by 9.7 Ω over 50 mVpp of ripple (limit 20 Ω). spur testbench: -75.6 dBFS worst over five mismatch samples at four corners (ss_hot). The repeat with the summing-node switches twice as wide (``signoff sim signoff/klaxon_hold.toml spur --samples 0`` on a copy with Mtopp and Mtopn at 20 µm) moved the spur from -85.1 to -86.7 dBFS at tt and from -77.1 to -78.3 dBFS at ss_cold, about 1.3 dB, not 6 dB, so this path does not dominate. The largest spur lies at bin 22, the tone plus the ripple folded, a modulation of the signal path by the supply.
+     - ``make switches CORNER=ss_cold``: the summing-node switch changes by 9.7 Ω over 50 mVpp of ripple (limit 20 Ω). spur testbench: -75.6 dBFS worst over five mismatch samples at four corners (ss_hot). The repeat on revision 20404ad with the summing-node switches twice as wide (``signoff sim signoff/klaxon_hold.toml spur --samples 0`` on a copy with Mtopp and Mtopn at 20 µm) moved the spur from -85.1 to -86.7 dBFS at tt and from -77.1 to -78.3 dBFS at ss_cold, about 1.3 dB, not 6 dB, so this path does not dominate. The largest spur lies at bin 22, the tone plus the ripple folded, a modulation of the signal path by the supply.
    * - R4
      - M3's gate is doubled to VDD·(1 + kd) while C3 holds only k·VDD - (1 - k)·vin, and from a DC start the first clock edge overstresses the doubler.
      - overstresses a device
      - kd is kept below k by the doubler's capacitor ratio, and the stress bench starts from every capacitor at 0 V with no skip.
-     - stress testbench from an all-zero start: 14.1, 87.1, 50.5 and 11.2 mV above vdd at tt, ss_cold, ss_hot and ff_cold.
+     - stress testbench from an all-zero start: 14.0, 88.1, 50.7 and 11.1 mV above vdd at tt, ss_cold, ss_hot and ff_cold.
    * - R5
      - In hold the summing nodes and the CMFB node see only capacitors and off switches, so the operating point of .ac and .noise is undefined and the OTA rails.
      - misses phase_margin, cm_phase_margin, noise
@@ -45,18 +45,18 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - R7
      - The noise budget left out the OTA second stage and the flip switches inside the loop.
      - misses noise
-     - Miller capacitors of 6 pF per side, flip switches under 100 Ω, and every OTA device in the error budget (see C3).
-     - noise testbench at 85 C: 142.0, 135.6, 135.6 and 149.4 µV at tt, ss_cold, ss_hot and ff_cold.
+     - Miller capacitors of 6.4 pF per side, flip switches under 100 Ω, and every OTA device in the error budget (see C3).
+     - noise testbench at 85 C: 141.9, 135.7, 135.7 and 148.8 µV at tt, ss_cold, ss_hot and ff_cold.
    * - R8
      - The first run plan overran CI's time.
      - overruns CI
      - Start from an operating point and skip a few periods (six in the sfdr and spur testbenches, see C9), five mismatch samples, a 180 CPU-minute budget.
-     - Whole sign-off of both configurations: about 86 CPU minutes, 12 minutes on 8 cores (README, CPU time)
+     - Whole sign-off of both configurations: about 115 CPU minutes, 16 minutes on 8 cores (README, CPU time)
    * - R9
      - Slew and the second pole were sized at tt only.
      - loses margin
      - Tail current and second stage sized at ss_cold, Rz on the second pole.
-     - settling at ss_cold: 64.8 ns with both ends of the input common-mode range. loop at ss_cold: 73.1 degrees
+     - settling at ss_cold: 69.9 ns with both ends of the input common-mode range. loop at ss_cold: 73.8 degrees
    * - V1
      - vcm was specified with no DC load, but the plan tied the live OTA outputs to vcm in every track phase. A sink-to-load imbalance of 10% then draws about 14 µA from vcm, and a vcm from a 10 kΩ divider falls far enough to starve the OTA tail.
      - breaks function with a weak vcm source
@@ -66,12 +66,12 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The port table set no limit on the input common mode. An input common mode of 1.05 V puts the summing nodes at 0.75 V in hold, which shuts off the OTA tail at ss_cold.
      - misses settling and sfdr off-centre
      - The input common mode is limited to vcm ± 50 mV in the port table, and the settling bench applies both ends of that range.
-     - settling at both ends of the range: 38.6 to 64.8 ns. The project's row sfdr_off_centre runs the sfdr testbench at 0.85 and 0.95 V: 98.8 dB at the least (ss_hot).
+     - settling at both ends of the range: 41.6 to 69.9 ns. The project's row sfdr_off_centre runs the sfdr testbench at 0.85 and 0.95 V: 98.2 dB at the least (ss_hot).
 
 Review of the first circuit
 ---------------------------
 
-The first transistor-level circuit was read and simulated at single corners by two reviews, one of the circuit and one of the testbenches and measurements, each finding reproduced in a run or from the netlist. A further review of the change to a separate summing-node level (A1 to A4) followed. Every figure below comes from the whole sign-off run of revision 20404ad unless the row names another run.
+The first transistor-level circuit was read and simulated at single corners by two reviews, one of the circuit and one of the testbenches and measurements, each finding reproduced in a run or from the netlist. A further review of the change to a separate summing-node level (A1 to A4) followed. Every figure below comes from the whole sign-off run of revision fd53942 unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -86,22 +86,22 @@ The first transistor-level circuit was read and simulated at single corners by t
      - In hold the CMFB and the loop through Cs and the first stage's common-mode gain share the outputs. With the probe at the OTA outputs ss_cold had 45.7 degrees of common-mode margin, because the tail sat in its knee with the summing nodes at 0.9 V and the OTA's input-to-output common-mode gain reached 1.64.
      - misses cm_phase_margin
      - Summing nodes reset to vr from the bias cell, a short tail under a cascode, and the loop testbench's common-mode probe at the OTA outputs, where both loops are broken.
-     - loop testbench: common-mode margin 96.2 to 99.3 degrees at the four corners, inner common-mode loop gain 0.023 to 0.137 at vr ± 90 mV (limit 0.5). Settling with the input common mode at both ends: 38.6 to 64.8 ns.
+     - loop testbench: common-mode margin 96.1 to 99.2 degrees at the four corners, inner common-mode loop gain 0.023 to 0.137 at vr ± 90 mV (limit 0.5). Settling with the input common mode at both ends: 41.6 to 69.9 ns.
    * - C2
      - The stress peak at ss_cold came in the second period, before the bias was up, on the CMFB and output-short switches (1.80 V).
      - misses bootstrap_stress
      - C3 of each gate_booster set per instance (9.5 µm on the CMFB's track booster, 11 µm on its hold booster, 15 µm elsewhere), the booster's M6 at 1 µm, CMFB refresh capacitors of 1 pF so the CMFB node follows vbcm within a few periods, and a bias that is up within 0.48 µs of the ramp.
-     - stress testbench from an all-zero start: 14.1, 87.1, 50.5 and 11.2 mV at tt, ss_cold, ss_hot and ff_cold, and the same within 0.3 mV after the first microsecond.
+     - stress testbench from an all-zero start: 14.0, 88.1, 50.7 and 11.1 mV at tt, ss_cold, ss_hot and ff_cold, and the same within 0.7 mV after the first microsecond.
    * - C3
      - Noise at ff_cold and 85 C was 157 µV, with the output stage carrying 62% of the hold noise, and the error budget counted the input pair alone.
      - misses noise
-     - Sinks of twenty 1/1.5 units per side, Rz 4 µm wide, cascoded loads. The budget counts every OTA device from the loop testbench's own single-device noise and its measured closed-loop bandwidth.
-     - noise testbench: 149.4 µV at ff_cold, 142.0 at tt. ``tests/test_budget.py`` holds the budget (153.7 µV) within 10% of the committed .noise case (149.3 µV). Its test of the track term alone, 16% high, is a listed miss (xfail) because the extracted plate parasitics lower the noise across Cs.
+     - Sinks of twenty 1/1.5 units per side, Rz 4 µm wide, cascoded loads, Miller capacitors of 6.4 pF per side. The budget counts every OTA device from the loop testbench's own single-device noise and its measured closed-loop bandwidth.
+     - noise testbench: 148.8 µV at ff_cold, 141.9 at tt. ``tests/test_budget.py`` holds the budget (153.7 µV) within 10% of a committed .noise case (149.3 µV), taken with 6.0 pF Miller capacitors and before the noise testbench held the input switch gates on the extracted core (design failures). Its test of the track term alone, 16% high, is a listed miss (xfail) because the extracted plate parasitics lower the noise across Cs.
    * - C4
      - At ff, 1.98 V and 85 C the output common mode stood 74 mV above vcm, because the vbcm replica was no unit of the OTA's sinks.
      - output leaves its range
      - vbcm from a stack of the OTA's own units into one sink unit, and the project's row output_common_mode (at most 30 mV at the sample).
-     - sfdr testbench: 7.5, 1.2, 4.7 and 11.4 mV at the four corners.
+     - sfdr testbench: 7.5, 1.2, 4.8 and 11.4 mV at the four corners.
    * - C5
      - The SFDR measurement judged dBc only, and sampled a record with p2 inverted without an error.
      - false pass
@@ -136,7 +136,7 @@ The first transistor-level circuit was read and simulated at single corners by t
      - The summing-node common mode in hold spans vr ± 80 mV, and at ss_cold the first cut's first-stage outputs at 0.41 V left the tail 110 mV against 160 mV needed.
      - misses settling and sfdr at the ends of the input range
      - Short PMOS loads that put the first-stage outputs at 0.544 V at ss_cold, an input pair 0.9 µm long, every device saturated over vr ± 90 mV.
-     - loop testbench: open-loop gain 68.4 to 72.0 dB at vr ± 90 mV over the corners. sfdr at input common modes of 0.85 and 0.95 V: 98.8 dB at the least.
+     - loop testbench: open-loop gain 68.4 to 72.0 dB at vr ± 90 mV over the corners. sfdr at input common modes of 0.85 and 0.95 V: 98.2 dB at the least.
    * - A2
      - The tail's Vdsat grows from ss_cold to ss_hot, so a fixed offset in vr would leave the tail in its knee at ss_hot.
      - misses cm_phase_margin at ss_hot
@@ -146,7 +146,7 @@ The first transistor-level circuit was read and simulated at single corners by t
      - The booster riding on vr draws a 0.7 mA peak at the p1e fall, which pulls a weak vr low at the sample.
      - narrows A1 and A2
      - The reset booster rides on its own copy of vr (vrb), and vr carries a 1.8 pF MIM.
-     - sfdr testbench: vr at the sample lies 0.25 to 0.55 mV below its mean.
+     - sfdr testbench: vr at the sample lies 0.25 to 0.56 mV below its mean.
    * - A4
      - A MIM load on a booster's gate line lowered k but moved the excess stress into the booster's own M5.
      - misses bootstrap_stress

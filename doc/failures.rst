@@ -87,7 +87,7 @@ Noise of the OTA
 
 The first OTA set gm1 near 0.7 mS by degeneration, which left the loads, the tail halves and the sinks with too much gm relative to the input pair. In a block testbench its own hold noise was 205 µV. The second OTA drops the degeneration, shares one source node between the tail halves so their noise stays common mode, makes the input pair 0.6 µm long, the sinks 10/1.5 and the Miller capacitors 6 pF per side. Its own noise fell to 133 µV in the block testbench. The second-stage PMOS and Rz remain at about 45 µV per side each, close to kT/C of the output load, and did not fall with any size tried. With this OTA the whole IP gives 140 to 148 µV at tt and ss and 158 µV at ff_cold (85 C), so the row still misses at ff_cold. A compensation without a series Rz (for example cascode compensation) or more output capacitance is the next step. The error budget (``python3 -m klaxon.budget``) counts the input pair alone in its OTA terms, 2kT/(β·Cc) and 2kT/Cout, so it reads 123 µV in total and does not predict this miss.
 
-The OTA was then redesigned with a cascoded tail and cascoded loads for the common-mode loop (see the design review, C1). Three more attempts at ff_cold and 85 C followed. Sinks of 2/1 units with Rz 1 µm wide gave 179.1 µV (sinks 54 µV and Rz 56 µV a side). Sinks of 2/2 with Rz 2 µm wide gave 154.6 µV. Sinks of 2/3 with Rz 4 µm wide gave 151.5 µV, and the smaller Rz left less phase margin, which raised the input pair's share from 53 to 57 µV. The sinks then became 1/1.5 units for the common-mode loop (see below), and the noise reads 149.4 µV at ff_cold, which meets the row by 0.6 µV.
+The OTA was then redesigned with a cascoded tail and cascoded loads for the common-mode loop (see the design review, C1). Three more attempts at ff_cold and 85 C followed. Sinks of 2/1 units with Rz 1 µm wide gave 179.1 µV (sinks 54 µV and Rz 56 µV a side). Sinks of 2/2 with Rz 2 µm wide gave 154.6 µV. Sinks of 2/3 with Rz 4 µm wide gave 151.5 µV, and the smaller Rz left less phase margin, which raised the input pair's share from 53 to 57 µV. The sinks then became 1/1.5 units for the common-mode loop (see below), and the noise read 149.4 µV at ff_cold. That figure came from a noise testbench that did not hold the input switches on (see Input switch gates not held in the noise testbench); with the gates held it read 150.5 µV. The Miller capacitors then grew from 6.0 to 6.4 pF a side, which gives 148.8 µV at ff_cold and slows settling at ss_cold from 64.8 to 69.9 ns.
 
 Bootstrap stress in the first hold from an all-zero start
 ---------------------------------------------------------
@@ -169,9 +169,14 @@ On the extracted core the input bootstraps' M4 and M8 saw 1.81 V at ss_cold at e
 2. Moving the gate track away from p1b and pgate, behind vdd, took 22 mV off on its own.
 3. A 4.5 by 4.5 µm MIM on cbot brought the core to 1.68 V but raised the flip switches' M7, which use the same cell, from 1.73 to 1.81 V at start-up, so it was withdrawn. M10 at 2.5 µm and M7 or M12 changed alone each moved the excess between the core and the flip switches.
 
-M14 at 4 µm, M7 at 10 µm and M12 at 12 µm with the rerouted gate track give 87.1 mV at ss_cold for the whole stress testbench, with the input bootstraps' M9 and M13 at turn-off the worst devices.
+M14 at 4 µm, M7 at 10 µm and M12 at 12 µm with the rerouted gate track give 88.1 mV at ss_cold for the whole stress testbench (sign-off run of revision fd53942), with the input bootstraps' M9 and M13 at turn-off the worst devices.
 
 Start of the sfdr record from the operating point
 -------------------------------------------------
 
 With two periods skipped, the first sample of the sfdr record at ss_cold stood 0.8 mV from a fitted sine and the second 0.2 mV, while the rest lay within 30 µV. The boosters' capacitors and the CMFB start from the operating point, and at ss_cold they take a few periods to reach their steady charge. That one sample held the SFDR at ss_cold to 89.9 dB, where a run with ten periods skipped read 104 to 105 dB. The sfdr and spur testbenches now skip six periods, and the SFDR at ss_cold reads 104.3 dB.
+
+Input switch gates not held in the noise testbench
+--------------------------------------------------
+
+Once the models configuration simulated sh_core from its extraction, the noise testbench still held the input switches' gates by their schematic names (xdut.xcore.xbootp.gate). The extraction names those nets xbootp_gate, so the holding resistors and the guard reached two floating nodes of their own, which read exactly the 2.4 V of their sources, and in the operating point the input switches sat wherever the precharge path left them. The track noise read 64.4 µV instead of 67.5 µV, and the total at ff_cold 149.4 µV instead of 150.5 µV. The testbench now names the extracted nets, keeps every gate hold open (1 PΩ) in the transient and closes it to 100 kΩ for the operating points, and refuses a run whose input switch gate is not boosted in track, which a misnamed net (reading 0 V) would be. The committed case of the error budget was taken before this repair.

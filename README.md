@@ -16,30 +16,30 @@ The OTA has an NMOS input pair on a short tail under a cascode, cascoded PMOS lo
 
 ## Results
 
-Every figure below comes from the whole sign-off run of revision 20404ad (`signoff run signoff/klaxon_hold.toml`). sh_core is simulated from its extraction (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners of the limits file. Noise is taken at 85 C at every corner, so ss_cold and ss_hot give the same figure. Every binding row is met at every corner. The model rows are not built yet.
+Every figure below comes from the whole sign-off run of revision fd53942 (`signoff run signoff/klaxon_hold.toml`). sh_core is simulated from its extraction (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners of the limits file. Noise is taken at 85 C at every corner, so ss_cold and ss_hot give the same figure. Every binding row is met at every corner. The model rows are not built yet.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| SFDR, 1.2 Vpp at 2.383 MHz (dB) | ≥ 66 | 108.7 | 104.3 | 99.6 | 115.0 | met |
-| SFDR, input common mode 0.85 V / 0.95 V (dB), the project's own row | ≥ 66 | 109.0 / 108.9 | 104.6 / 106.2 | 100.6 / 98.8 | 114.2 / 116.1 | met |
-| Settling to 0.6 mV after the hold edge, both ends of the input common mode (ns) | ≤ 80 | 44.0 | 64.8 | 52.1 | 38.6 | met |
-| Supply spur, 50 mVpp at 1.1 MHz, worst of 5 mismatch samples (dBFS) | ≤ -60 | -84.7 | -75.8 | -75.6 | -89.9 | met |
-| Sampled noise at 85 C, estimate from .noise (µV rms) | ≤ 150 | 142.0 | 135.6 | 135.6 | 149.4 | met |
-| Supply current (mA) | ≤ 1.1 at tt | 0.800 | | | | met |
-| Phase margin of the hold loop (degrees) | ≥ 55 | 72.5 | 73.1 | 70.0 | 77.1 | met |
-| Phase margin of the common-mode loop (degrees) | ≥ 55 | 98.6 | 96.2 | 99.3 | 99.1 | met |
-| Bootstrap stress above vdd, all-zero start (mV) | ≤ 100 | 14.1 | 87.1 | 50.5 | 11.2 | met |
+| SFDR, 1.2 Vpp at 2.383 MHz (dB) | ≥ 66 | 108.9 | 103.3 | 99.0 | 115.7 | met |
+| SFDR, input common mode 0.85 V / 0.95 V (dB), the project's own row | ≥ 66 | 108.3 / 107.7 | 102.1 / 103.1 | 99.0 / 98.2 | 114.2 / 114.7 | met |
+| Settling to 0.6 mV after the hold edge, both ends of the input common mode (ns) | ≤ 80 | 47.7 | 69.9 | 57.0 | 41.6 | met |
+| Supply spur, 50 mVpp at 1.1 MHz, worst of 5 mismatch samples (dBFS) | ≤ -60 | -84.7 | -75.8 | -75.6 | -89.3 | met |
+| Sampled noise at 85 C, estimate from .noise (µV rms) | ≤ 150 | 141.9 | 135.7 | 135.7 | 148.8 | met |
+| Supply current (mA) | ≤ 1.1 at tt | 0.802 | | | | met |
+| Phase margin of the hold loop (degrees) | ≥ 55 | 73.2 | 73.8 | 70.8 | 77.7 | met |
+| Phase margin of the common-mode loop (degrees) | ≥ 55 | 98.6 | 96.1 | 99.2 | 99.2 | met |
+| Bootstrap stress above vdd, all-zero start (mV) | ≤ 100 | 14.0 | 88.1 | 50.7 | 11.1 | met |
 | Bias current after a supply ramp, 1 µs and 100 µs (µA) | 3 to 30 | 12.0 | 8.5 | 11.3 | 12.8 | met |
 | Bias up after the end of a 1 µs ramp (µs), the project's own row | ≤ 1 | 0.15 | 0.48 | 0.25 | 0.06 | met |
-| Output common mode at the sample against vcm (mV), the project's own row | ≤ 30 | 7.5 | 1.2 | 4.7 | 11.4 | met |
+| Output common mode at the sample against vcm (mV), the project's own row | ≤ 30 | 7.5 | 1.2 | 4.8 | 11.4 | met |
 | Average vcm current (µA), the project's own row | ≤ 5 | 3.2 | 2.8 | 2.9 | 3.6 | met |
 | Offset, 3 sigma about the mean of 5 mismatch samples (mV) | reported | -2.5 to 1.2 | | | | |
-| Gain error (%) | reported | -0.073 | -0.073 | -0.090 | -0.081 | |
+| Gain error (%) | reported | -0.073 | -0.073 | -0.093 | -0.081 | |
 | Core alone: SFDR of the sample held on Cs, extracted (dB) | ≥ 66 | 72.0 | 72.6 | 74.8 | 74.0 | met |
 
-The core's own row comes from `signoff run signoff/sh_core.toml` of revision 7f1da8e, whose core is the same, which also passes DRC (Magic and KLayout) with no error and LVS with a match. Its figure is the voltage across each sampling capacitor, which includes the share of the input switch's turn-off charge that the floating bottom plate passes to the top plate's parasitic, so it reads well below the whole circuit, where the summing node's charge is what reaches the output.
+The core's own row comes from `signoff run signoff/sh_core.toml` of revision 7f1da8e, whose core and next stage are the same, which also passes DRC (Magic and KLayout) with no error and LVS with a match. Its figure is the voltage across each sampling capacitor, which includes the share of the input switch's turn-off charge that the floating bottom plate passes to the top plate's parasitic, so it reads well below the whole circuit, where the summing node's charge is what reaches the output.
 
-The extraction moves the SFDR by at most 6 dB, far above the limit, and the other figures less. The table compares the same revision with sh_core from its schematic (`signoff sim signoff/klaxon_hold.toml sfdr --schematic --at incm=0.9`, and `stress spur --schematic --samples 0`) and from its extraction (the sign-off run above, and `spur --samples 0` for the spur without mismatch).
+The extraction moves the SFDR by at most 6 dB, far above the limit, and the other figures less. The table compares revision 20404ad, whose Miller capacitors were 6.0 pF a side, with sh_core from its schematic (`signoff sim signoff/klaxon_hold.toml sfdr --schematic --at incm=0.9`, and `stress spur --schematic --samples 0`) and from its extraction (the whole sign-off run of that revision, and `spur --samples 0` for the spur without mismatch).
 
 | Figure | View of sh_core | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -52,24 +52,24 @@ The extraction moves the SFDR by at most 6 dB, far above the limit, and the othe
 
 The extraction adds 24 mV of stress at ss_cold, on the input bootstraps' M9 and M13 at turn-off, and about 1.3 dB to the spur at the slow corners.
 
-The stress row's figure is the worst peak of the whole 2 µs run from an all-zero start. At every corner that peak recurs in steady state, so the figure after the first microsecond is the same within 0.3 mV (13.9, 87.0, 50.5 and 11.2 mV), on the input bootstraps' M13 at the slow corners and on M7 of a CMFB booster at tt and ff_cold. The input bootstraps' gate node carries about 62 fF on the extraction (21 fF of wiring, read from the charge-sharing ratio k of 0.85 at ff_cold), more than the 55 fF the plan allows, and this stands in the pending list. vr at the sample is 1.062, 1.010, 1.091 and 1.035 V at the four corners, and the reset booster pulls it 0.25 to 0.55 mV below its mean. The loop testbench also gives the open-loop gain at vr - 90 mV and vr + 90 mV, 68.4 dB at the least (ss_cold, top of the span), and the inner common-mode loop gain, 0.137 at the most (ss_cold, bottom of the span) against 0.5.
+The stress row's figure is the worst peak of the whole 2 µs run from an all-zero start. At every corner that peak recurs in steady state, so the figure after the first microsecond is the same within 0.7 mV (14.0, 87.4, 50.6 and 11.1 mV), on the input bootstraps' M13 at the slow corners and on M7 of a CMFB booster at tt and ff_cold. The input bootstraps' gate node carries about 62 fF on the extraction (21 fF of wiring, read from the charge-sharing ratio k of 0.85 at ff_cold), more than the 55 fF the plan allows, and this stands in the pending list. vr at the sample is 1.062, 1.010, 1.091 and 1.035 V at the four corners, and the reset booster pulls it 0.25 to 0.56 mV below its mean. The loop testbench also gives the open-loop gain at vr - 90 mV and vr + 90 mV, 68.4 dB at the least (ss_cold, top of the span), and the inner common-mode loop gain, 0.137 at the most (ss_cold, bottom of the span) against 0.5.
 
-Each block's testbench was also run at the four crossings of the specification's ranges (ss at 1.98 V and -40 C, ff at 1.62 V and 85 C, and each process with the opposite passives), as doc/crossings.rst records with every figure. Every block works there. The CMFB testbench misses its 10 mV recovery criterion at ff, 1.62 V and 85 C (15.1 mV), while the whole circuit at that crossing holds its output common mode 15.6 mV from vcm with 102.5 dB of SFDR, and this stands in the pending list.
+Each block's testbench was also run, on revision 7f1da8e with 6.0 pF Miller capacitors, at the four crossings of the specification's ranges (ss at 1.98 V and -40 C, ff at 1.62 V and 85 C, and each process with the opposite passives), as doc/crossings.rst records with every figure. Every block works there. The CMFB testbench misses its 10 mV recovery criterion at ff, 1.62 V and 85 C (15.1 mV), while the whole circuit at that crossing holds its output common mode 15.6 mV from vcm with 102.5 dB of SFDR, and this stands in the pending list.
 
 ## CPU time
 
-The CPU time of each run was read from its run folder in the whole sign-off run above, where every run had a core of its own. The two configurations make 69 runs and take about 86 CPU minutes in all (78 for klaxon_hold, 7.5 for the core testbench), 12 minutes of wall time on 8 cores, against a budget of 180 CPU minutes.
+The CPU time of each run was read from its run folder in the whole sign-off run above, where every run had a core of its own. The two configurations make 69 runs and take about 115 CPU minutes in all (107 for klaxon_hold, 7.5 for the core testbench), 14 and 2 minutes of wall time on 8 cores, against a budget of 180 CPU minutes. The same runs took 78 CPU minutes for klaxon_hold in the run of revision 20404ad, so the figures vary by a third with the machine's load.
 
 | Testbench | Runs in a whole sign-off | CPU minutes of one run at tt | CPU minutes in all |
 |---|---|---|---|
-| sfdr (centre and both ends of the input common mode) | 12 | 3.0 to 3.8 | 39.5 |
-| spur (5 mismatch samples) | 20 | 1.5 to 1.7 | 28.2 |
-| settling (and 5 mismatch samples at tt) | 9 | 0.4 to 0.7 | 4.9 |
-| core (sh_core alone) | 4 | 1.8 | 7.5 |
-| stress | 4 | 0.5 | 1.9 |
-| loop | 4 | 0.4 | 1.7 |
-| noise | 4 | 0.2 | 0.9 |
-| current | 4 | 0.2 | 0.7 |
+| sfdr (centre and both ends of the input common mode) | 12 | 4.2 to 4.9 | 55.4 |
+| spur (5 mismatch samples) | 20 | 1.6 to 2.0 | 37.2 |
+| settling (and 5 mismatch samples at tt) | 9 | 0.7 to 0.8 | 6.5 |
+| core (sh_core alone, revision 7f1da8e) | 4 | 1.8 | 7.5 |
+| stress | 4 | 0.6 | 2.8 |
+| loop | 4 | 0.6 | 2.6 |
+| noise | 4 | 0.4 | 1.6 |
+| current | 4 | 0.3 | 1.2 |
 | startup | 4 | 0.02 | 0.1 |
 
 ## Ports
