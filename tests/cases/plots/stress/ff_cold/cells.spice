@@ -1,0 +1,2 @@
+* The cells of bench stress
+* sh_core, extracted by Magic
