@@ -2,18 +2,19 @@ import argparse
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import matplotlib
+import matplotlib.pyplot as plt
 import numpy as np
+from matplotlib.collections import PolyCollection
+
+from klaxon import FULL_SCALE_PEAK, SETTLING_BAND, MeasurementError, run
+from klaxon.records import read_wrdata, text_lines
+from klaxon.settling import OUTPUTS, differential, holds, measure_hold
+from klaxon.spectrum import amplitudes, check_level, dbfs, measure_sfdr, sample, sfdr
+from klaxon.stress import ROLES
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-from matplotlib.collections import PolyCollection  # noqa: E402
-
-from klaxon import FULL_SCALE_PEAK, SETTLING_BAND, MeasurementError, run  # noqa: E402
-from klaxon.records import read_wrdata, text_lines  # noqa: E402
-from klaxon.settling import OUTPUTS, differential, holds, measure_hold  # noqa: E402
-from klaxon.spectrum import amplitudes, check_level, dbfs, measure_sfdr, sample, sfdr  # noqa: E402
-from klaxon.stress import ROLES  # noqa: E402
 
 SOFTWARE = "python3 -m klaxon.plots"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -262,8 +263,6 @@ def stress(runs, out, revision):
 
 
 def layout(gds, out, revision):
-    import klayout.db as db
-
     need(Path(gds), "make layout")
     drawing = db.Layout()
     try:
