@@ -37,7 +37,7 @@ TOP = "sh_core"
 
 
 def save(figure, path, description, revision):
-    figure.savefig(path, dpi=DPI, metadata={"Software": SOFTWARE, "Description": f"{description}, runs of revision {revision}"})
+    figure.savefig(path, dpi=DPI, metadata={"Software": SOFTWARE, "Description": f"{description}, revision {revision}"})
     plt.close(figure)
     return path
 
@@ -183,12 +183,13 @@ def settling(runs, out, revision):
     values = differential(record, OUTPUTS, times)
     since = (times - hold.start) * 1e9
     settle = hold.settle * 1e9
+    common = float(np.mean([record.at(name, [hold.sampled_at])[0] for name in ("v(vinp)", "v(vinn)")]))
 
     figure, (whole, zoom) = plt.subplots(2, 1, figsize=(WIDTH, 5.2), sharex=True)
     whole.plot(since, values, color="#2060d0", linewidth=1)
     whole.axhline(hold.final, color="#808080", linewidth=0.6, linestyle=":")
     whole.set_ylabel("voutp - voutn (V)")
-    whole.set_title(f"hold of {hold.sample:+.3f} V, transistors ({view})", fontsize=9)
+    whole.set_title(f"hold of {hold.sample:+.3f} V at input common mode {common:.2f} V, transistors ({view})", fontsize=9)
     zoom.plot(since, (values - hold.final) * 1e3, color="#2060d0", linewidth=1)
     zoom.axhspan(-SETTLING_BAND * 1e3, SETTLING_BAND * 1e3, color="#40c040", alpha=0.25,
                  label=f"final value ± {SETTLING_BAND * 1e3:.1f} mV")

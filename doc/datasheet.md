@@ -1,0 +1,120 @@
+# klaxon-hold datasheet
+
+klaxon-hold is the fully differential sample-and-hold in front of the 10-bit SAR converter of a SKY130 microcontroller. It samples at 5 MS/s and holds 66 dB SFDR at 1.2 Vpp differential while the CPU logic shares its 1.8 V rail. Each input is sampled onto a 2 pF cap_mim_m3_1 capacitor through an Abo-Gray bootstrapped NMOS switch. In hold the same capacitor is flipped around a two-stage Miller OTA, so the output repeats the sample with unity gain and does not depend on capacitor matching. A switched-capacitor CMFB holds the output common mode at vcm, and a beta-multiplier with start-up biases the OTA. Every device is an nfet_01v8, pfet_01v8, cap_mim_m3_1 or res_high_po of the SKY130 PDK.
+
+```
+                 p1 (bootstrapped)                  p1e: topp to vr
+vinp --[input switch]-- botp --||-- topp --+--[two-stage Miller OTA]--+-- voutp (2 pF)
+                          |    Cs 2 pF                                 |
+                          +-----------[flip switch, p2]----------------+
+
+      mirror image for vinn, botn, topn and voutn
+      bias (nbias, vbcm, vr) and CMFB (voutp and voutn against vcm)
+```
+
+The summing nodes are reset to vr, an internal level of 1.01 to 1.09 V that follows the input pair's headroom, and the outputs are shorted together while p1e is high. The sample is taken when p1e falls, 2 ns before the input switches open, so the switches' signal-dependent charge never reaches the summing nodes. The outputs are never tied to vcm, so vcm carries no DC current from the OTA.
+
+## Features
+
+- 5 MS/s, 1.2 Vpp differential full scale, 2 pF load per side
+- Abo-Gray bootstrapped input switches with no device stressed more than 100 mV above vdd
+- flip-around sampling on 2 pF MIM capacitors, unity gain without capacitor matching
+- two-stage Miller OTA with a switched-capacitor CMFB and its own reference level vr
+- beta-multiplier bias with start-up, up within 1 µs of the end of a 1 µs supply ramp
+- drawn core (input switches and sampling capacitors) of 22,833 µm², capacitors in a 2 by 4 common-centroid array with dummies
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | shared with the CPU logic |
+| vinp, vinn | input | vcm ± 0.3 V each side, common mode vcm ± 50 mV | 1.2 Vpp differential full scale |
+| voutp, voutn | output | vcm ± 0.3 V each side | held sample, 2 pF per side |
+| vcm | input | 0.9 V | common-mode reference |
+| p1, p1b | input | 0 / vdd | track: input switches on |
+| p1e, p1eb | input | 0 / vdd | early track: summing nodes to vr and outputs shorted |
+| p2, p2b | input | 0 / vdd | hold: flip switches on |
+
+## Timing
+
+The period is 200 ns. Every phase has 1 ns edges and a high level of vdd, and each complement is the inverse of its phase.
+
+| Phase | High from | High until |
+|---|---|---|
+| p1 | 0 ns | 97 ns |
+| p1e | 0 ns | 95 ns |
+| p2 | 100 ns | 197 ns |
+
+The sample is taken on the fall of p1e. The converter must take the output at 195 ns, 95 ns after the rise of p2.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Sample rate | | 5 | | MS/s |
+| vcm | | 0.9 | | V |
+| Source resistance of vcm, with at least 10 pF to vss | | | 1 | kΩ |
+| Input common mode | 0.85 | 0.9 | 0.95 | V |
+| Load per output | | 2 | | pF |
+
+vcm carries the switched charge of the summing-node switches, the gate boosters and the CMFB capacitors, so it must be driven from at most 1 kΩ with at least 10 pF to vss.
+
+Every figure below is given at four corners. The resistor and capacitor corners move with the transistors.
+
+| Corner | Transistors | vdd (V) | Temperature (C) | res_high_po and cap_mim_m3_1 |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | nominal |
+| ss_cold | ss | 1.62 | -40 | high |
+| ss_hot | ss | 1.62 | 85 | high |
+| ff_cold | ff | 1.98 | -40 | low |
+
+## Characteristics
+
+Min, Typ and Max are taken over the four corners, and Typ is the tt corner. The View column says what was simulated: extracted means that the core (input switches and sampling capacitors) is the capacitance-only Magic extraction of its layout and every other cell is its schematic with estimated wire loads, and schematic means that every cell is its schematic. The Run column gives the revision and the testbench of the sign-off run. The input tone is coherent at bin 61 of 128 (2.383 MHz) and the input common mode is 0.9 V unless the conditions say otherwise.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
+|---|---|---|---|---|---|---|---|---|
+| SFDR | 1.2 Vpp differential | 99.0 | 108.9 | 115.7 | dB | ≥ 66 | extracted | fd53942, sfdr |
+| SFDR | input common mode 0.85 V | 99.0 | 108.3 | 114.2 | dB | ≥ 66 | extracted | fd53942, sfdr |
+| SFDR | input common mode 0.95 V | 98.2 | 107.7 | 114.7 | dB | ≥ 66 | extracted | fd53942, sfdr |
+| Settling time | full-scale hold, to ± 0.6 mV (0.05% of full scale), input common mode 0.85 V and 0.95 V | 41.6 | 47.7 | 69.9 | ns | ≤ 80 | extracted | fd53942, settling |
+| Supply spur | 50 mVpp ripple at 1.1 MHz on vdd, worst of 5 mismatch samples | -89.3 | -84.7 | -75.6 | dBFS | ≤ -60 | extracted | fd53942, spur |
+| Sampled output noise | differential, rms, at 85 C, an estimate from .noise | 135.7 | 141.9 | 148.8 | µV | ≤ 150 | extracted | fd53942, noise |
+| Supply current | average at 5 MS/s, tt only | | 0.802 | | mA | ≤ 1.1 at tt | extracted | fd53942, current |
+| vcm current | average, vcm from 1 kΩ with 10 pF to vss | 2.8 | 3.2 | 3.6 | µA | ≤ 5 | extracted | fd53942, current |
+| Output common mode | at the sample, against vcm, full-scale tone | 1.2 | 7.5 | 11.4 | mV | ≤ 30 | extracted | fd53942, sfdr |
+| Phase margin, hold loop | by loop-breaking | 70.8 | 73.2 | 77.7 | degrees | ≥ 55 | extracted | fd53942, loop |
+| Phase margin, common-mode loop | by loop-breaking, in hold | 96.1 | 98.6 | 99.2 | degrees | ≥ 55 | extracted | fd53942, loop |
+| Bootstrap stress | peak \|vgs\|, \|vgd\| or \|vds\| above vdd, 1 ns edges, from an all-zero start | 11.1 | 14.0 | 88.1 | mV | ≤ 100 | extracted | fd53942, stress |
+| Bias current | after a supply ramp of 1 µs and of 100 µs | 8.5 | 12.0 | 12.8 | µA | 3 to 30 | schematic | fd53942, startup |
+| Bias start-up time | from the end of a 1 µs supply ramp to 90% of the final bias current | 0.06 | 0.15 | 0.48 | µs | ≤ 1 | schematic | fd53942, startup |
+| Offset | differential, untrimmed, 3 sigma about the mean of 5 mismatch samples, tt only | -2.5 | | 1.2 | mV | reported | extracted | fd53942, settling |
+| Gain error | against unity, untrimmed | -0.093 | -0.073 | -0.073 | % | reported | extracted | fd53942, settling |
+| Core SFDR | sample across each sampling capacitor of the core alone, 1.2 Vpp differential | 72.0 | 72.0 | 74.8 | dB | ≥ 66 | extracted | 7f1da8e, core |
+| Core area | drawn core | | 22,833 | | µm² | | layout | fd53942, make layout |
+
+The noise testbench runs at 85 C at every corner, so ss_cold and ss_hot give the same figure. The core's own SFDR reads below that of the whole circuit because it includes the share of the input switch's turn-off charge that the floating bottom plate passes to the top plate's parasitic, which the flip-around hold keeps away from the output. The core passes DRC in Magic and KLayout with no error and LVS with a match.
+
+## Curves
+
+![Output spectrum](spectrum.png)
+
+Output spectrum at tt from the transistors (128 points) and the model (4096 points), drawn by `python3 -m klaxon.plots` from the sfdr and model runs of the revision in its title.
+
+![Settling](settling.png)
+
+Slowest full-scale hold edge at tt with the ± 0.6 mV band, drawn by `python3 -m klaxon.plots` from the settling run of revision fd53942.
+
+![Switch resistance](switch_resistance.png)
+
+On-resistance of the input switches against input voltage at the four corners, drawn by `python3 -m klaxon.plots` from the model runs of the revision in its title.
+
+![Bootstrap stress](stress.png)
+
+Peak stress above vdd of every input and bootstrap device at the four corners, drawn by `python3 -m klaxon.plots` from the stress runs of revision fd53942. The bootstrap stress row also covers the CMFB's gate boosters, whose M7 sets the row's figure at tt and ff_cold.
+
+![Core layout](sh_core_layout.png)
+
+Layout of the drawn core, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision fd53942.
