@@ -28,8 +28,7 @@ FLOOR_DBFS = -170
 WIDTH = 6.4
 DPI = 100
 
-# layer, datatype and colour as the kit's layer map and the project's older KLayout picture have them
-# drawn bottom up, with capm over metal4 so the array's plates show through the summing-node straps
+# drawn bottom up, with capm over metal4 so the capacitor plates show under the summing-node straps
 LAYERS = {"diff": ((65, 20), "#20a020"), "poly": ((66, 20), "#d02020"), "metal1": ((68, 20), "#3050ff"),
           "metal2": ((69, 20), "#ff40c0"), "metal3": ((70, 20), "#30c0c0"), "metal4": ((71, 20), "#40c040"),
           "capm": ((89, 44), "#ffa000")}
@@ -120,8 +119,8 @@ def read_stress(path):
                 raise MeasurementError(f"{path} is garbled: {line.strip()[:80]}") from None
         else:
             raise MeasurementError(f"{path} is garbled: {line.strip()[:80]}")
-    if vdd is None or "excess_mv" not in figures:
-        raise MeasurementError(f"{path} is truncated: it has no worst line or no excess_mv")
+    if not rows or vdd is None or "excess_mv" not in figures:
+        raise MeasurementError(f"{path} is truncated: it lacks its devices, its worst line or its excess_mv")
     counted = {role: sum(1 for row in rows if row[1] == role) for role in ROLES}
     if census != counted:
         raise MeasurementError(f"{path} lists {counted} devices where its census gives {census}")
