@@ -19,7 +19,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 build/xschem/flip_switches.spice: xschem/boot_switch.sch xschem/gate_booster.sch
 
 test:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout
@@ -88,3 +88,27 @@ CROSSINGS = ss_cold_vmax ff_hot_vmin ss_cold_passives_low ff_cold_passives_high
 
 crossings: netlists
 	for corner in $(CROSSINGS); do $(MAKE) --no-print-directory checks CORNER=$$corner > build/crossings_$$corner.log 2>&1; done
+
+# numerical floor of the sfdr testbench at tt: the same record with reltol ten times tighter and half
+# the time step, and the largest bin of the two records' difference apart from DC and the tone
+FLOOR_DIR = build/floor
+.PHONY: sfdrfloor
+
+sfdrfloor: netlists layout
+	@mkdir -p $(FLOOR_DIR)
+	sed -e 's#^tran 0.5n 26.8u 1.2u 1n$$#tran 0.25n 26.8u 1.2u 0.5n#' -e 's#^option numdgt=10$$#option numdgt=10 reltol=1e-5#' \
+	  -e 's#^.include \([a-z]*\.inc\)$$#.include ../../benches/\1#' -e 's#^.include ../spice/#.include ../../spice/#' benches/sfdr.sp > $(FLOOR_DIR)/sfdr.sp
+	@grep -q 'reltol=1e-5' $(FLOOR_DIR)/sfdr.sp && grep -q '^tran 0.25n' $(FLOOR_DIR)/sfdr.sp
+	sed 's#benches/sfdr.sp#$(FLOOR_DIR)/sfdr.sp#' signoff/klaxon_hold.toml > $(FLOOR_DIR)/floor.toml
+	signoff sim signoff/klaxon_hold.toml sfdr --corner tt --at incm=0.9
+	signoff sim $(FLOOR_DIR)/floor.toml sfdr --corner tt --at incm=0.9
+	$(PYTHON) -m klaxon.spectrum floor build/signoff/klaxon_hold.sim.sfdr/spec/sfdr/tt_incm_0.9/sfdr.txt \
+	  build/signoff/floor.sim.sfdr/spec/sfdr/tt_incm_0.9/sfdr.txt
+
+# datasheet curves from the last whole sign-off run in build/signoff, whose revision REVISION names
+.PHONY: plots
+
+plots: build/layout/sh_core.gds
+	$(if $(REVISION),,$(error give REVISION, the revision of the sign-off run in build/signoff))
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
+	$(PYTHON) -m klaxon.plots --revision $(REVISION) --runs build/signoff/klaxon_hold/spec --out doc

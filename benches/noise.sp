@@ -195,6 +195,13 @@ end
 noise v(voutp, voutn) vinp dec 20 1 10g 1
 setplot noise4
 print all > noise_hold.txt
+
+* supply to differential output in hold at the supply spur's 1.1 MHz, which the model takes
+alter @vinp[acmag] = 0
+alter @vsupply[acmag] = 1
+ac lin 1 1.1meg 1.1meg
+let supply_gain = real(v(voutp) - v(voutn))
+print supply_gain
 .endc
 
 .end

@@ -177,12 +177,37 @@ def measure_spur(record, periods, tone, ripple, supply=SUPPLY, **timing):
     return {"spur_dbfs": dbfs(levels[spur]), "spur_bin": spur}, table
 
 
+def numerical_floor(normal, tight, periods, tone, **timing):
+    """The SFDR of a record and of its run with tighter tolerances, and the largest bin of their difference.
+
+    The difference apart from DC and the tone is the simulator's own error at the spurs' bins, so a spur
+    of the record well above it is the circuit's.
+    """
+    check_coherent(tone, periods)
+    _, first = sample(normal, periods, **timing)
+    _, second = sample(tight, periods, **timing)
+    error = amplitudes(first - second)
+    error[[0, tone]] = 0
+    worst = int(np.argmax(error))
+    figures = {}
+    for name, values in (("normal", first), ("tight", second)):
+        ratio, fundamental, spur = sfdr(amplitudes(values), tone)
+        figures[f"{name}_sfdr_db"] = ratio
+        figures[f"{name}_spur_dbfs"] = fundamental - ratio
+    figures["error_dbfs"] = dbfs(error[worst])
+    figures["error_bin"] = worst
+    figures["margin_db"] = figures["normal_spur_dbfs"] - figures["error_dbfs"]
+    return figures
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m klaxon.spectrum")
     kinds = parser.add_subparsers(dest="kind", required=True)
-    for kind, periods, tone in (("sfdr", 128, 61), ("spur", 50, 17)):
+    for kind, periods, tone in (("sfdr", 128, 61), ("spur", 50, 17), ("floor", 128, 61)):
         command = kinds.add_parser(kind)
-        command.add_argument("file", nargs="?")
+        command.add_argument("file", nargs="?" if kind != "floor" else None)
+        if kind == "floor":
+            command.add_argument("tight", help="the same run with tighter tolerances")
         command.add_argument("--periods", type=int, default=periods)
         command.add_argument("--bin", type=int, default=tone)
         command.add_argument("--delay", type=float, default=DELAY, help="seconds from the clock edge to the sample")
@@ -192,13 +217,16 @@ def main(arguments):
             command.add_argument("--level", type=float, default=0.0, help="expected fundamental in dBFS")
             command.add_argument("--reference", default=REFERENCE,
                                  help="column that the output common mode is held against, or none")
-        else:
+        elif kind == "spur":
             command.add_argument("--ripple-bin", type=int, default=11)
             command.add_argument("--supply", default=SUPPLY)
     options = parser.parse_args(arguments)
 
-    record = read_wrdata(signoff_file(options.file, f"{options.kind}.txt"))
     timing = {"clock": options.clock, "delay": options.delay, "outputs": tuple(options.outputs)}
+    if options.kind == "floor":
+        figures = numerical_floor(read_wrdata(options.file), read_wrdata(options.tight), options.periods, options.bin, **timing)
+        return figure_lines(figures)
+    record = read_wrdata(signoff_file(options.file, f"{options.kind}.txt"))
     if options.kind == "sfdr":
         reference = None if options.reference.lower() == "none" else options.reference
         figures, table = measure_sfdr(record, options.periods, options.bin, options.level, reference, **timing)

@@ -8,7 +8,7 @@ import pytest
 
 from klaxon import MeasurementError
 from klaxon.records import read_wrdata
-from klaxon.spectrum import amplitudes, fold, harmonic_bins, measure_sfdr, measure_spur
+from klaxon.spectrum import amplitudes, fold, harmonic_bins, measure_sfdr, measure_spur, numerical_floor
 from synthetic import NS, PERIOD, VCM, VDD, clock, sample_and_hold, tone, write_record
 
 NAMES = ["time", "v(voutp)", "v(voutn)", "v(p2)", "v(vcm)", "v(vdd)"]
@@ -299,3 +299,23 @@ def test_command_refuses_a_truncated_record(tmp_path):
 def test_command_without_a_file(tmp_path):
     done = command("spur", environment={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0 and done.stdout == "" and "SIGNOFF_DIR" in done.stderr
+
+
+def test_numerical_floor_reads_the_difference_of_two_runs(tmp_path):
+    clean = tone(128, 61, FULL) + tone(128, 55, 6e-6, 0.4)
+    error = tone(128, 17, 3e-7, 0.9)
+    normal = record(tmp_path, clean + error, "normal.txt")
+    tight = record(tmp_path, clean, "tight.txt")
+    figures = numerical_floor(normal, tight, 128, 61)
+    assert figures["error_bin"] == 17
+    assert figures["error_dbfs"] == pytest.approx(level(3e-7), abs=0.1)
+    assert figures["normal_spur_dbfs"] == pytest.approx(level(6e-6), abs=0.1)
+    assert figures["margin_db"] == pytest.approx(20 * math.log10(6e-6 / 3e-7), abs=0.2)
+    swapped = numerical_floor(tight, normal, 128, 61)
+    assert swapped["error_dbfs"] == pytest.approx(figures["error_dbfs"], abs=0.01)
+
+
+def test_numerical_floor_refuses_a_short_run(tmp_path):
+    samples = tone(128, 61, FULL)
+    with pytest.raises(MeasurementError, match="periods"):
+        numerical_floor(record(tmp_path, samples, "normal.txt"), record(tmp_path, samples[:100], "tight.txt"), 128, 61)
