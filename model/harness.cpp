@@ -116,6 +116,9 @@ int main(int argc, char** argv) {
     model.vcm = VCM;
     model.noise_on = options.noise;
     model.reset = 1;
+    model.tick = 0;
+    // settle once with the tick low, or the first rising tick and its reset are missed
+    model.eval();
 
     const long total = options.skip + options.periods;
     for (long period = 0; period < total; ++period) {
