@@ -30,6 +30,8 @@ ABOUT = "about"
 
 # each side's input over the full scale and the whole input common-mode range
 INPUT_SPAN = (0.55, 1.25)
+# every clock edge and the sample lie on this grid
+EDGE_GRID = 0.5e-9
 SKIP = 6
 SWEEP_PERIODS = 4096
 SWEEP_BIN = 1951
@@ -72,6 +74,10 @@ def check_parameters(params):
     for name in POSITIVE:
         if checked[name] <= 0:
             raise MeasurementError(f"{name} = {checked[name]!r} must be positive")
+    edges = EDGE_GRID / checked["STEP"]
+    if abs(edges - round(edges)) > 1e-6:
+        raise MeasurementError(f"STEP = {checked['STEP']!r} does not divide {EDGE_GRID * 1e9} ns, so the clock edges "
+                               f"would fall between ticks")
     if checked["NOISE_RMS"] < 0:
         raise MeasurementError(f"NOISE_RMS = {checked['NOISE_RMS']!r} must not be negative")
     for side in "PN":

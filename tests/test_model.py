@@ -30,7 +30,7 @@ def case(name, **changes):
 # five builds of about 15 s each, two at a time
 SETS = {
     "ideal": case("ideal"),
-    "coarse": case("ideal", STEP=100e-12),
+    "coarse": case("ideal", STEP=100e-12, OFFSET=1e-3, SUPPLY_GAIN=0.02),
     "loop": case("loop_curvature"),
     "switch": case("switch_curvature"),
     "switch_fine": case("switch_curvature", STEP=5e-12),
@@ -107,6 +107,17 @@ def test_noise_sequence(models):
     assert abs(np.corrcoef(other, same)[0, 1]) < 0.5
 
 
+def test_offset_and_supply(models):
+    params = SETS["coarse"]
+    out = models["coarse"].parent / "supply.txt"
+    nominal = run(models["coarse"], PERIODS, TONE, out=out)
+    assert amplitudes(nominal)[0] == pytest.approx(params["OFFSET"], rel=1e-6)
+    high = run(models["coarse"], PERIODS, TONE, vdd=params["SUPPLY_NOMINAL"] + 0.1, out=out)
+    assert high - nominal == pytest.approx(np.full(PERIODS, 0.1 * params["SUPPLY_GAIN"]), rel=1e-6)
+    rippled = run(models["coarse"], PERIODS, TONE, ripple=0.025, ripple_bin=11, out=out)
+    assert amplitudes(rippled)[11] == pytest.approx(0.025 * params["SUPPLY_GAIN"], rel=1e-6)
+
+
 def test_missing_or_unknown_parameter(tmp_path):
     params = case("ideal")
     del params["CROSSOVER"]
@@ -116,6 +127,10 @@ def test_missing_or_unknown_parameter(tmp_path):
         build({**case("ideal"), "CROSS_OVER": 25e6}, tmp_path / "unknown")
     with pytest.raises(MeasurementError, match="NOISE_SEED"):
         build(case("ideal", NOISE_SEED=0), tmp_path / "seed")
+    with pytest.raises(MeasurementError, match="STEP"):
+        build(case("ideal", STEP=3e-12), tmp_path / "step")
+    with pytest.raises(MeasurementError, match="N switch"):
+        build(case("ideal", RON_N_1=-300), tmp_path / "resistance")
     assert not (tmp_path / "missing").exists()
 
     path = tmp_path / "missing.json"
@@ -160,3 +175,6 @@ def test_command_line_run(models):
     result = subprocess.run([sys.executable, "-m", "klaxon.model", "run", "--dir", str(folder), "--periods", "128",
                              "--bin", "64"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0 and not result.stdout
+    result = subprocess.run([str(models["ideal"]), "--periods", "128", "--bin", "0", "--out", str(folder / "bad.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "--bin" in result.stderr
