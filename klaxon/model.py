@@ -133,7 +133,7 @@ def read_record(path):
     header = dict(zip(words[0::2], words[1::2]))
     try:
         periods, tone = int(header["periods"]), int(header["bin"])
-        level, noise = float(header["level_dbfs"]), header["noise"] == "on"
+        level, noise = float(header["level_dbfs"]), {"on": True, "off": False}[header["noise"]]
     except (KeyError, ValueError):
         raise MeasurementError(f"{path}: the header {lines[0]!r} does not name periods, bin, level and noise") from None
     try:

@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,9 +18,6 @@ SIDE = 0.3
 PERIODS, TONE = 128, 61
 OMEGA = 2 * math.pi * TONE / PERIODS * 5e6
 THIRD = fold(3 * TONE, PERIODS)
-
-pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
-
 
 def case(name, **changes):
     return {**load_parameters(CASES / f"{name}.json"), **changes}
@@ -65,6 +61,8 @@ def test_ideal_gain_and_sfdr(models):
     tau = params["RON_P_0"] * params["SAMPLING_CAP"]
     expected = 1 / (1 + params["INVERSE_GAIN_0"]) / math.sqrt(1 + (OMEGA * tau) ** 2)
     assert amplitudes(samples)[TONE] / FULL == pytest.approx(expected, abs=1e-6)
+    slow = run(models["ideal"], PERIODS, 1, out=models["ideal"].parent / "slow.txt")
+    assert amplitudes(slow)[1] / FULL == pytest.approx(1 / (1 + params["INVERSE_GAIN_0"]), abs=1e-6)
 
 
 def test_loop_gain_curvature_third_harmonic(models):
