@@ -112,3 +112,19 @@ plots: build/layout/sh_core.gds
 	$(if $(REVISION),,$(error give REVISION, the revision of the sign-off run in build/signoff))
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
 	$(PYTHON) -m klaxon.plots --revision $(REVISION) --runs build/signoff/klaxon_hold/spec --out doc
+
+# records too long for CI, from the model that the model testbench fits at tt: SNDR and ENOB at
+# 4096 points, and SFDR against input level and input frequency, each without and with noise
+MODEL_FIT ?= build/signoff/klaxon_hold.sim.model/spec/model/tt
+MODEL_DIR ?= build/model/tt
+.PHONY: modelfit modelsweeps
+
+modelfit: netlists layout
+	signoff sim signoff/klaxon_hold.toml model --corner tt
+
+modelsweeps:
+	@test -s $(MODEL_FIT)/params.json || { echo "no fitted model in $(MODEL_FIT): run make modelfit first" >&2; exit 1; }
+	$(PYTHON) -m klaxon.model build $(MODEL_FIT)/params.json --dir $(MODEL_DIR)
+	$(PYTHON) -m klaxon.model run --dir $(MODEL_DIR) --periods 4096 --bin 1951 --noise --sndr
+	$(PYTHON) -m klaxon.model sweep --dir $(MODEL_DIR) --kind amplitude
+	$(PYTHON) -m klaxon.model sweep --dir $(MODEL_DIR) --kind frequency

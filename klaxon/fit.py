@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from klaxon import MeasurementError, figure_lines, run
-from klaxon import loop, noise, spectrum
+from klaxon import loop, model, noise, spectrum
 from klaxon.records import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -323,17 +323,18 @@ def main(arguments):
     folder = Path(options.folder).resolve()
     header, netlist = Path(options.header).resolve(), Path(options.netlist).resolve()
 
-    from klaxon import model
-
     parameters, figures = fit(folder, header, netlist)
-    executable = model.build(parameters, folder / "model")
-    short = model.run(executable, 128, 61, noise=False, out=folder / "model_128.txt")
-    long = model.run(executable, 4096, 1951, noise=True, out=folder / "model_4096.txt")
-    figures["sfdr_128_db"] = spectrum.sfdr(spectrum.amplitudes(short), 61)[0]
-    figures["sfdr_db"] = spectrum.sfdr(spectrum.amplitudes(long), 1951)[0]
-    figures["sndr_db"] = model.sndr(long, 1951)
-    figures["enob"] = model.enob(figures["sndr_db"])
     figures["transistor_sfdr_db"] = transistor_sfdr(folder, header, netlist)
+
+    # model at the transistor testbench's tone without noise, then the long record with it
+    executable = model.build(parameters, folder / "model")
+    for periods, tone, noisy, name in ((128, 61, False, "sfdr_128"), (4096, 1951, True, "sfdr")):
+        samples = model.run(executable, periods, tone, noise=noisy, out=folder / f"model_{periods}.txt")
+        levels = spectrum.amplitudes(samples)
+        figures[f"{name}_db"], fundamental, _ = spectrum.sfdr(levels, tone)
+        figures[f"{name.replace('sfdr', 'fundamental')}_dbfs"] = fundamental
+    figures["sndr_db"] = model.sndr(levels, 1951, 4096)
+    figures["enob"] = (figures["sndr_db"] - 1.76) / 6.02
     figures["sfdr_gap_db"] = abs(figures["sfdr_128_db"] - figures["transistor_sfdr_db"])
     return figure_lines(figures)
 
