@@ -253,7 +253,9 @@ def fit(folder, header, netlist):
         table.write("# input switch on-resistance in track, boot_switch from its schematic: vin_v ron_p_ohm ron_n_ohm\n")
         for vin, resistance in zip(inputs[order], ohms[order]):
             table.write(f"{vin:.6f} {resistance:.6f} {resistance:.6f}\n")
-    coefficients = np.polynomial.polynomial.polyfit(inputs - INPUT_CENTRE, ohms, RON_ORDER)
+    # Ron = RON_0 exp(RON_1 x + ... + RON_4 x^4), which stays positive for a switch that nearly turns off
+    coefficients = np.polynomial.polynomial.polyfit(inputs - INPUT_CENTRE, np.log(ohms), RON_ORDER)
+    coefficients[0] = math.exp(coefficients[0])
     for power, value in enumerate(coefficients):
         parameters[f"RON_P_{power}"] = parameters[f"RON_N_{power}"] = float(value)
     parameters["SAMPLING_CAP"] = printed(log, "sampling_cap_f", place / "run.log")

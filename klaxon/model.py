@@ -29,7 +29,6 @@ POSITIVE = ("SAMPLING_CAP", "CROSSOVER", "SECOND_POLE", "SLEW_RATE", "RESET_TAU"
 ABOUT = "about"
 
 # each side's input over the full scale and the whole input common-mode range
-INPUT_SPAN = (0.55, 1.25)
 # every clock edge and the sample lie on this grid
 EDGE_GRID = 0.5e-9
 SKIP = 6
@@ -81,11 +80,8 @@ def check_parameters(params):
     if checked["NOISE_RMS"] < 0:
         raise MeasurementError(f"NOISE_RMS = {checked['NOISE_RMS']!r} must not be negative")
     for side in "PN":
-        coefficients = [checked[f"RON_{side}_{k}"] for k in range(5)]
-        inputs = np.linspace(*INPUT_SPAN, 141) - 0.9
-        if np.min(np.polynomial.polynomial.polyval(inputs, coefficients)) <= 0:
-            raise MeasurementError(f"the {side} switch resistance falls to zero or below between "
-                                   f"{INPUT_SPAN[0]} and {INPUT_SPAN[1]} V")
+        if checked[f"RON_{side}_0"] <= 0:
+            raise MeasurementError(f"the {side} switch resistance RON_{side}_0 = {checked[f'RON_{side}_0']!r} must be positive")
     return checked
 
 

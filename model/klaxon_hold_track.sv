@@ -21,7 +21,7 @@ module klaxon_hold_track #(
   function automatic real resistance(input real v);
     real x;
     x = v - CENTRE;
-    return RON_0 + x * (RON_1 + x * (RON_2 + x * (RON_3 + x * RON_4)));
+    return RON_0 * $exp(x * (RON_1 + x * (RON_2 + x * (RON_3 + x * RON_4))));
   endfunction
 
   // exact solution for an input that is a straight line across the step, so the

@@ -77,7 +77,8 @@ def test_loop_gain_curvature_third_harmonic(models):
 def test_switch_curvature_third_harmonic(models):
     params = SETS["switch"]
     levels = amplitudes(run(models["switch"], PERIODS, TONE))
-    second = params["RON_P_2"] * params["SAMPLING_CAP"]
+    # Ron = RON_0 exp(RON_2 x^2) is RON_0 (1 + RON_2 x^2) to within 5% at full scale
+    second = params["RON_P_0"] * params["RON_P_2"] * params["SAMPLING_CAP"]
     expected = second * SIDE ** 2 * OMEGA / 4
     assert level(levels[THIRD] / levels[TONE]) == pytest.approx(level(expected), abs=1.0)
 
@@ -128,7 +129,7 @@ def test_missing_or_unknown_parameter(tmp_path):
     with pytest.raises(MeasurementError, match="STEP"):
         build(case("ideal", STEP=3e-12), tmp_path / "step")
     with pytest.raises(MeasurementError, match="N switch"):
-        build(case("ideal", RON_N_1=-300), tmp_path / "resistance")
+        build(case("ideal", RON_N_0=-80), tmp_path / "resistance")
     assert not (tmp_path / "missing").exists()
 
     path = tmp_path / "missing.json"
