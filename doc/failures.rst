@@ -180,3 +180,8 @@ Input switch gates not held in the noise testbench
 --------------------------------------------------
 
 Once the models configuration simulated sh_core from its extraction, the noise testbench still held the input switches' gates by their schematic names (xdut.xcore.xbootp.gate). The extraction names those nets xbootp_gate, so the holding resistors and the guard reached two floating nodes of their own, which read exactly the 2.4 V of their sources, and in the operating point the input switches sat wherever the precharge path left them. The track noise read 64.4 µV instead of 67.5 µV, and the total at ff_cold 149.4 µV instead of 150.5 µV. The testbench now names the extracted nets, keeps every gate hold open (1 PΩ) in the transient and closes it to 100 kΩ for the operating points, and refuses a run whose input switch gate is not boosted in track, which a misnamed net (reading 0 V) would be. The committed case of the error budget was taken before this repair.
+
+Output common mode 10 to 15 mV high at the fast corners
+-------------------------------------------------------
+
+After 10 periods from every start, the whole IP's output common mode stood 10.3 mV above vcm at ff_cold (``make cmrecovery``) and the CMFB testbench's 15.1 mV above it at the crossing of ff, 1.62 V and 85 C, against a 10 mV criterion, while ss_cold sat at -1.3 mV. The error is the static offset of the switched-capacitor CMFB's level shift, vbcm from a replica of one sink unit, and it moves with process. A replica sink 10% wider (1.1 µm) raised the output common mode by 16 mV at ff_cold and 15 mV at ss_cold, so the replica sink was narrowed by 4% instead, to 0.96 µm. The output common mode after 10 periods is now -2.2 to 3.0 mV at the four corners for the whole IP, and within 5.7 mV at every corner and crossing for the CMFB testbench.

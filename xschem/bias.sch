@@ -429,7 +429,7 @@ C {lab_pin.sym} 340 1100 0 1 {name=l98 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1130 0 1 {name=l99 sig_type=std_logic lab=vbcm}
 T {second-stage unit} 360 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1100 0 0 {name=M24
-W=1
+W=0.96
 L=1.5
 nf=1
 mult=1
@@ -445,4 +445,4 @@ C {lab_pin.sym} 660 1070 0 1 {name=l100 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 620 1100 0 0 {name=l101 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 660 1100 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1130 0 1 {name=l103 sig_type=std_logic lab=vss}
-T {sink unit} 680 1140 0 0 0.2 0.2 {}
+T {sink unit, 0.96 wide: 4% less than the sinks, which centres the output common mode over the corners} 680 1140 0 0 0.2 0.2 {}
