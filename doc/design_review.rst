@@ -96,7 +96,7 @@ The first transistor-level circuit was read and simulated at single corners by t
      - Noise at ff_cold and 85 C was 157 µV, with the output stage carrying 62% of the hold noise, and the error budget counted the input pair alone.
      - misses noise
      - Sinks of twenty 1/1.5 units per side, Rz 4 µm wide, cascoded loads, Miller capacitors of 6.4 pF per side. The budget counts every OTA device from the loop testbench's own single-device noise and its measured closed-loop bandwidth.
-     - noise testbench: 148.8 µV at ff_cold, 141.9 at tt. ``tests/test_budget.py`` holds the budget (153.7 µV) within 10% of a committed .noise case (149.3 µV), taken with 6.0 pF Miller capacitors and before the noise testbench held the input switch gates on the extracted core (design failures). Its test of the track term alone, 16% high, is a listed miss (xfail) because the extracted plate parasitics lower the noise across Cs.
+     - noise testbench: 148.8 µV at ff_cold, 141.9 at tt. ``tests/test_budget.py`` holds the budget (151.0 µV) within 10% of a committed .noise case (149.3 µV), taken with 6.0 pF Miller capacitors and before the noise testbench held the input switch gates on the extracted core (design failures). Its track term, 2kT/(Cs + Cp) with the summing node's own 0.3 pF beside Cs, reads 69.3 µV against the case's 64.4 µV, within its test's 10%. With Cs alone it had read 75 µV, 16% high.
    * - C4
      - At ff, 1.98 V and 85 C the output common mode stood 74 mV above vcm, because the vbcm replica was no unit of the OTA's sinks.
      - output leaves its range

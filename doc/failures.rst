@@ -185,3 +185,8 @@ Output common mode 10 to 15 mV high at the fast corners
 -------------------------------------------------------
 
 After 10 periods from every start, the whole IP's output common mode stood 10.3 mV above vcm at ff_cold (``make cmrecovery``) and the CMFB testbench's 15.1 mV above it at the crossing of ff, 1.62 V and 85 C, against a 10 mV criterion, while ss_cold sat at -1.3 mV. The error is the static offset of the switched-capacitor CMFB's level shift, vbcm from a replica of one sink unit, and it moves with process. A replica sink 10% wider (1.1 µm) raised the output common mode by 16 mV at ff_cold and 15 mV at ss_cold, so the replica sink was narrowed by 4% instead, to 0.96 µm. The output common mode after 10 periods is now -2.2 to 3.0 mV at the four corners for the whole IP, and within 5.7 mV at every corner and crossing for the CMFB testbench.
+
+Track noise of the error budget
+-------------------------------
+
+The budget's track term was the kT/C of Cs alone, 75 µV at ff_cold and 85 C, against 64.4 µV from the committed .noise case. In track the input switch holds the bottom plate near its source, so the summing-node switch's noise charges Cs together with the summing node's own capacitance (the OTA's input pair, the switches and wiring), which the budget already carries as Cp for the feedback factor. The term is now 2kT/(Cs + Cp), 69.3 µV, within the 10% of its test.

@@ -98,9 +98,13 @@ def capacitor_pair(path):
     return min(groups[:2], key=lambda group: group["nom"])
 
 
-def across_cs(cs, kelvin=NOISE_KELVIN):
-    """Differential kT/C across the sampling capacitors in track, as the noise testbench reads it."""
-    return math.sqrt(2 * BOLTZMANN * kelvin / cs)
+def across_cs(cs, cp=0.0, kelvin=NOISE_KELVIN):
+    """Differential kT/C across the sampling capacitors in track, as the noise testbench reads it.
+
+    The input switch holds the bottom plate near its source, so the summing-node switch's noise
+    charges Cs in parallel with the summing node's own capacitance cp.
+    """
+    return math.sqrt(2 * BOLTZMANN * kelvin / (cs + cp))
 
 
 def closed_loop_bandwidth(frequency, gain, lowest=1.0):
@@ -249,7 +253,7 @@ def budget(design=DESIGN, caps=None, hold=None):
 
     if hold is None:
         hold = HOLD
-    noise = [("charge across Cs in track", across_cs(caps["cs"]["low"]))]
+    noise = [("charge across Cs in track", across_cs(caps["cs"]["low"], design["cp"]))]
     noise += list(hold_terms(hold, design["cout"] * mim_scale("low")).items())
     noise += [("CMFB, bias, vr, resets", design["other_noise"])]
     total = quadrature(*(value for _, value in noise))

@@ -24,8 +24,11 @@ CARDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" /
 
 def test_kt_over_c_of_2_pf_at_85_c():
     # 2 x 1.380649e-23 x 358.15 / 2 pF = 4.945e-9 V^2, so 70.3 uV rms
-    assert model.across_cs(2e-12, 358.15) == pytest.approx(70.32e-6, abs=0.05e-6)
+    assert model.across_cs(2e-12, kelvin=358.15) == pytest.approx(70.32e-6, abs=0.05e-6)
     assert model.across_cs(1e-12) == pytest.approx(70.32e-6 * math.sqrt(2), abs=0.05e-6)
+    # the summing node's own capacitance shares the noise with Cs
+    assert model.across_cs(1.5e-12, 0.5e-12) == pytest.approx(70.32e-6, abs=0.05e-6)
+    assert model.across_cs(0.5e-12, 1.5e-12) == pytest.approx(70.32e-6, abs=0.05e-6)
 
 
 def single_pole(omega_t, points=4000):
@@ -180,8 +183,8 @@ def test_capacitor_without_plain_size_fails(tmp_path):
 def test_plan_values_give_the_planned_shares():
     sections = {" ".join(title.split()[:3]): (rows, total) for title, _, _, rows, (_, total), _ in model.budget(PLAN)}
     noise, _ = sections["noise at 85"]
-    # kT/C of 2 pF at the low cap corner, 0.89 x 2 pF
-    assert noise[0][1] == pytest.approx(70.32e-6 / math.sqrt(0.89), rel=1e-3)
+    # kT/C of 2 pF at the low cap corner, 0.89 x 2 pF, with the summing node's own capacitance
+    assert noise[0][1] == pytest.approx(70.32e-6 * math.sqrt(2e-12 / (0.89 * 2e-12 + PLAN["cp"])), rel=1e-3)
     _, settle = sections["settling at ss_cold,"]
     assert 60e-9 < settle < 80e-9
     _, settle = sections["settling at tt,"]
@@ -232,8 +235,6 @@ def test_case_is_the_noise_testbench_at_ff_cold():
     assert combine(track, hold) == pytest.approx(149.29e-6, rel=1e-4)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the track term is the kT/C of Cs alone and reads 75 uV "
-                   "against 64.4 uV, because the extracted plate parasitics of the core lower the noise across Cs")
 def test_budget_predicts_the_track_noise():
     rows, _, track, _ = predicted_and_simulated()
     assert rows["charge across Cs in track"] == pytest.approx(track, rel=0.10)
