@@ -126,7 +126,7 @@ The first transistor-level circuit was read and simulated at single corners by t
      - The transient testbenches tie the CMFB node in the operating point, which could hide the bias's slow start.
      - hides start-up behaviour
      - The tie stays an operating-point aid, and the IP's own start is shown.
-     - The sfdr testbench's deck as signoff wrote it for revision 7f1da8e (the same circuit) was run with plain ngspice at tt and ss_cold without the tie (its five lines taken out) and with ten periods skipped, and compared with the tied sign-off figures of revision 20404ad, which skip six. tt: 109.05 dB untied against 108.65 dB tied, within 0.4 dB. ss_cold: 105.40 dB untied against 104.27 dB tied, 1.1 dB apart, just outside the 1 dB asked, at a level 38 dB above the limit. The same ss_cold deck with the tie and ten periods skipped gave 103.54 dB, so the tie itself moves this figure by 1.9 dB near 104 dB. The first such run, with two periods skipped, had found the third period's sample 0.8 mV off at ss_cold, which held the tied figure to 89.9 dB, so the sfdr and spur testbenches now skip six periods.
+     - The sfdr testbench's deck as signoff wrote it for revision 7f1da8e (the same circuit) was run with plain ngspice at tt and ss_cold without the tie (its five lines taken out) and with ten periods skipped, and compared with the tied sign-off figures of revision 20404ad, which skip six. tt: 109.05 dB untied against 108.65 dB tied, within 0.4 dB. ss_cold: 105.40 dB untied against 104.27 dB tied, 1.1 dB apart, just outside the 1 dB asked, at a level 38 dB above the limit. The same ss_cold deck with the tie and ten periods skipped gave 103.54 dB. On revision fd53942 the untied ss_cold deck gives 101.63 dB with ten periods skipped and 101.46 dB with thirty, against 103.33 dB tied, 1.7 dB apart. With reltol ten times tighter (1e-5) and half the time step both decks were run again: 103.18 dB tied and 102.87 dB untied, 0.3 dB apart. The difference at the sign-off tolerances is therefore the simulator's own error, whose largest bin in the difference of the two tied records lies at -115.0 dBFS, 11.7 dB below the spur (``python3 -m klaxon.spectrum floor``), and the tie does not move the figure by more than 0.3 dB. The first such run, with two periods skipped, had found the third period's sample 0.8 mV off at ss_cold, which held the tied figure to 89.9 dB, so the sfdr and spur testbenches now skip six periods.
    * - C10
      - The startup testbench loaded the bias with one device instead of its next stage.
      - breaks the loading rule

@@ -190,3 +190,23 @@ Track noise of the error budget
 -------------------------------
 
 The budget's track term was the kT/C of Cs alone, 75 µV at ff_cold and 85 C, against 64.4 µV from the committed .noise case. In track the input switch holds the bottom plate near its source, so the summing-node switch's noise charges Cs together with the summing node's own capacitance (the OTA's input pair, the switches and wiring), which the budget already carries as Cp for the feedback factor. The term is now 2kT/(Cs + Cp), 69.3 µV, within the 10% of its test.
+
+Slew rate read from the hold's first nanosecond
+-----------------------------------------------
+
+The model testbench first took the slew rate as the largest slope of the held output in any hold, 461 V/µs at tt. That slope belongs to the spike of about 70 mV in 0.2 ns when the flip switches close and share the sampled charge with the loads, not to the OTA, whose output then ramps at about 20 V/µs. The fit now reads the ramp from 20% to 60% of the largest holds after their first 2 ns.
+
+Model noise stuck at one value
+------------------------------
+
+Every hold of the first model record carried the same 0.68 mV of noise. The harness's first evaluation had the tick already high, so the model never saw a rising tick with its reset asserted and the noise generator's state stayed at zero. The harness now settles once with the tick low, and a test checks that the sequence repeats with its seed and changes with another.
+
+Switch resistance fit below zero
+--------------------------------
+
+With the planted bootstrap fault the input switch's resistance runs from 0.4 to 17 kΩ over the input range, and the fourth-order polynomial that the model first used for Ron fell below zero between 0.55 and 1.25 V, so the model build refused it and the model testbench failed instead of reporting the fault. Ron is now RON_0 times the exponential of a fourth-order polynomial, fitted to ln Ron, which is positive for any coefficients and fits the healthy switch as closely (9.4 mΩ against 9.3 mΩ worst residual at tt).
+
+Input bootstrap gate node over its allowance
+--------------------------------------------
+
+The plan allows the input bootstraps' gate node 55 fF in all, so that the charge-sharing ratio k stays at 0.86 or more with the MIM low. The extracted core carried about 62 fF, 41 fF of the devices' own and 21.4 fF of wiring, so k was 0.85 at ff_cold. The gate net ran on two metal3 tracks, one in each routing channel of the bootstrap cell, each between two other tracks. Spacing the tracks one pitch from their neighbours took only 1.8 fF off (19.7 fF). The gate net now has a single track in the lower channel, and the drains of M7 and M8 drop to it, which brings the wiring to 12.6 fF (sum of the extraction's capacitances on xbootp_gate), the node to about 54 fF and k to about 0.87. The core still passes DRC and LVS, its own SFDR is 73.0 to 76.8 dB, and the bootstrap stress testbench reads 88.6 mV at ss_cold.

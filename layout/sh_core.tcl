@@ -131,9 +131,10 @@ set fingers {
     m14  pfet 4    0.15 gdis     vdd      clkb     1
 }
 
-# the gate track lies between quiet or rising nets and away from pgate and p1b,
-# which fall at turn-on and would pull the gate below vss
-set top_nets {vss in out gate cbot ctop vdd gdis boost_on boostb pgate}
+# the gate net has one track, in the lower channel beside vdd and away from pgate and
+# p1b, which fall at turn-on and would pull the gate below vss; its drains drop to it
+# there, since a second track in the upper channel doubled its wiring capacitance
+set top_nets {vss in out cbot ctop vdd gdis boost_on boostb pgate}
 set bottom_nets {gate vdd clkb clk boost_on boostb pgate}
 
 # row
@@ -190,8 +191,9 @@ foreach net $bottom_nets {
 set channelbottom $track([lindex $bottom_nets end],bottom)
 
 foreach {x y net} $drops {
-    drop_to_track $x $y $track($net,top) via1
-    lappend reach($net,top) $x
+    set side [expr {$net eq "gate" ? "bottom" : "top"}]
+    drop_to_track $x $y $track($net,$side) via1
+    lappend reach($net,$side) $x
 }
 foreach {x y net} $gates {
     draw_wire metal1 0.26 $x $y $x $track($net,bottom)
@@ -247,7 +249,8 @@ foreach {net side} {vdd bottom vss top in top clk bottom clkb bottom} {
     set x [expr {$x - $pitch}]
 }
 set x [expr {$rowend + 1.2}]
-foreach net {gate pgate} {
+set x [expr {$x + $pitch}]
+foreach net {pgate} {
     draw_wire metal2 0.2 $x $track($net,top) $x $track($net,bottom)
     draw_via via2 $x $track($net,top)
     draw_via via2 $x $track($net,bottom)
