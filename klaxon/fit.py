@@ -36,6 +36,8 @@ INVERSE_GAIN_ORDER = 4
 TRANSFER_ORDER = 5
 # a residue below this share of the previous sample is beyond the record's resolution
 RESIDUE_FLOOR = 1e-7
+# the specification states the noise at 85 C at every corner
+NOISE_TEMPERATURE = 85
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such vector",
                     re.IGNORECASE | re.MULTILINE)
@@ -97,20 +99,26 @@ def inline(path, folder, defined, seen=()):
     return "\n".join(lines)
 
 
-def assemble(deck, folder, header, netlist):
-    """The deck as signoff runs one: its title, the corner's header, the cells, then its own lines."""
+def assemble(deck, folder, header, netlist, temperature=None):
+    """The deck as signoff runs one: its title, the corner's header, the cells, then its own lines.
+
+    A temperature given here follows the header's, and ngspice takes the last .temp.
+    """
     defined = subcircuits(Path(netlist).read_text())
     title, *_ = deck.read_text().splitlines()
     body = inline(deck, folder, defined).split("\n", 1)[1]
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
     path = folder / deck.name
-    path.write_text("\n".join([title, f".include {header}", f".include {netlist}", body]) + "\n")
+    path.write_text("\n".join([*lines, body]) + "\n")
     return path
 
 
-def simulate(deck, folder, header, netlist, minutes=30):
+def simulate(deck, folder, header, netlist, minutes=30, temperature=None):
     """Run one deck in its own folder, and raise on any error of ngspice."""
     folder.mkdir(parents=True, exist_ok=True)
-    path = assemble(deck, folder, header, netlist)
+    path = assemble(deck, folder, header, netlist, temperature)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
@@ -292,7 +300,7 @@ def fit(folder, header, netlist):
 
     # noise and supply coupling
     place = folder / "noise"
-    log = simulate(BENCHES / "noise.sp", place, header, netlist)
+    log = simulate(BENCHES / "noise.sp", place, header, netlist, temperature=NOISE_TEMPERATURE)
     values = figures_of(noise.main([str(place)]), ("noise_uvrms",), place)
     parameters["NOISE_RMS"] = values["noise_uvrms"] * 1e-6
     parameters["NOISE_SEED"] = 1

@@ -149,3 +149,15 @@ def test_printed_values():
         fit.printed("other = 1\n", "sampling_cap_f", "log")
     with pytest.raises(MeasurementError, match="not a number"):
         fit.printed("sampling_cap_f = nan%\n", "sampling_cap_f", "log")
+
+
+def test_assemble_sets_a_temperature_after_the_header(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nr1 a 0 1k\n.end\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    netlist = run / "cells.spice"
+    netlist.write_text("")
+    lines = fit.assemble(deck, run, run / "header.spice", netlist, temperature=85).read_text().splitlines()
+    assert lines.index(".temp 85") > lines.index(f".include {run / 'header.spice'}")
+    assert ".temp" not in fit.assemble(deck, run, run / "header.spice", netlist).read_text()
