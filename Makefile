@@ -105,13 +105,17 @@ sfdrfloor: netlists layout
 	$(PYTHON) -m klaxon.spectrum floor build/signoff/klaxon_hold.sim.sfdr/spec/sfdr/tt_incm_0.9/sfdr.txt \
 	  build/signoff/floor.sim.sfdr/spec/sfdr/tt_incm_0.9/sfdr.txt
 
-# datasheet curves from the last whole sign-off run in build/signoff, whose revision REVISION names
+# datasheet curves from a whole sign-off run (RUNS, by default the last one in build/signoff), whose
+# revision REVISION names
 .PHONY: plots
 
-plots: build/layout/sh_core.gds
-	$(if $(REVISION),,$(error give REVISION, the revision of the sign-off run in build/signoff))
+RUNS ?= build/signoff/klaxon_hold/spec
+GDS ?= build/layout/sh_core.gds
+
+plots: $(GDS)
+	$(if $(REVISION),,$(error give REVISION, the revision of the sign-off run in $(RUNS)))
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
-	$(PYTHON) -m klaxon.plots --revision $(REVISION) --runs build/signoff/klaxon_hold/spec --out doc
+	$(PYTHON) -m klaxon.plots --revision $(REVISION) --runs $(RUNS) --layout $(GDS) --out doc
 
 # records too long for CI, from the model that the model testbench fits at tt: SNDR and ENOB at
 # 4096 points, and SFDR against input level and input frequency, each without and with noise

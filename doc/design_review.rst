@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The first run plan overran CI's time.
      - overruns CI
      - Start from an operating point and skip a few periods (six in the sfdr and spur testbenches, see C9), five mismatch samples, a 180 CPU-minute budget.
-     - Whole sign-off of both configurations: about 115 CPU minutes, 16 minutes on 8 cores (README, CPU time)
+     - Whole sign-off of both configurations with the model testbench: about 126 CPU minutes, and about 25 minutes for ``.ci/run`` on 8 cores (README, CPU time)
    * - R9
      - Slew and the second pole were sized at tt only.
      - loses margin

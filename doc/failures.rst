@@ -210,3 +210,8 @@ Input bootstrap gate node over its allowance
 --------------------------------------------
 
 The plan allows the input bootstraps' gate node 55 fF in all, so that the charge-sharing ratio k stays at 0.86 or more with the MIM low. The extracted core carried about 62 fF, 41 fF of the devices' own and 21.4 fF of wiring, so k was 0.85 at ff_cold. The gate net ran on two metal3 tracks, one in each routing channel of the bootstrap cell, each between two other tracks. Spacing the tracks one pitch from their neighbours took only 1.8 fF off (19.7 fF). The gate net now has a single track in the lower channel, and the drains of M7 and M8 drop to it, which brings the wiring to 12.6 fF (sum of the extraction's capacitances on xbootp_gate), the node to about 54 fF and k to about 0.87. The core still passes DRC and LVS, its own SFDR is 73.0 to 76.8 dB, and the bootstrap stress testbench reads 88.6 mV at ss_cold.
+
+Noise operating point at ss_cold and -40 C
+------------------------------------------
+
+The model testbench first ran the noise testbench at each corner's own temperature. At ss_cold and -40 C its hold operating point came out 2266 mV away from the transient at 195 ns, which its guard refuses, so the whole model testbench failed there in a sign-off run (revision 07d56d4). The noise row itself runs at 85 C at every corner. The model testbench now takes the noise, and the supply coupling from the same deck, at 85 C as well, as the specification states the noise.

@@ -12,34 +12,37 @@ vinp --Rs--[boot_switch]--botp--||Cs--topp---+--[OTA]--+-- voutp -- 2 pF
 
 The summing nodes are reset to vr and the two outputs are shorted together during p1e. The sample is taken when p1e opens, so the input switch's signal-dependent charge never reaches the summing nodes. vr is an internal level of 1.01 to 1.09 V from the bias cell that follows the input pair's Vgs plus the cascoded tail's saturation voltage, so in hold the summing nodes sit where the OTA's first stage has its headroom, whatever the converter's vcm. The outputs are never tied to vcm, so the CMFB keeps control of the output common mode in both phases and vcm carries no DC current from the OTA. An NMOS on p1e also shorts the OTA's first-stage outputs in track, so no hold starts from the previous sample.
 
-The OTA has an NMOS input pair on a short tail under a cascode, cascoded PMOS loads with their own common-mode sense, a PMOS second stage with NMOS sinks and Miller compensation with Rz. The CMFB node drives the sinks, so the common-mode path inverts once. The input switches and the sampling capacitors form the drawn core, sh_core, which `layout/sh_core.tcl` draws in Magic from the kit's devices: two mirrored bootstrap cells and a 2 by 4 common-centroid array of 0.5 pF units in a ring of dummies, with the summing nodes on metal4 over the array (doc/sh_core_layout.png, made by `layout/render.py`). It is 22,833 µm² in area.
+The OTA has an NMOS input pair on a short tail under a cascode, cascoded PMOS loads with their own common-mode sense, a PMOS second stage with NMOS sinks and Miller compensation with Rz. The CMFB node drives the sinks, so the common-mode path inverts once. The input switches and the sampling capacitors form the drawn core, sh_core, which `layout/sh_core.tcl` draws in Magic from the kit's devices: two mirrored bootstrap cells and a 2 by 4 common-centroid array of 0.5 pF units in a ring of dummies, with the summing nodes on metal4 over the array (doc/sh_core_layout.png, made by `python3 -m klaxon.plots`). It is 22,833 µm² in area.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of revision fd53942 (`signoff run signoff/klaxon_hold.toml`). sh_core is simulated from its extraction (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners of the limits file. Noise is taken at 85 C at every corner, so ss_cold and ss_hot give the same figure. Every binding row is met at every corner. The model rows are not built yet.
+Every figure below comes from the whole sign-off run of revision 43014c8 on a clean clone (`.ci/run`, both configurations SIGNOFF PASS). sh_core is simulated from its extraction (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The model rows come from the real-number model that the same run fitted at each corner (see Model). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners of the limits file. Noise is taken at 85 C at every corner, so ss_cold and ss_hot give the same figure. Every binding row is met at every corner. doc/datasheet.md is the reference manual, with Min/Typ/Max, the view of every figure and the curves.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| SFDR, 1.2 Vpp at 2.383 MHz (dB) | ≥ 66 | 108.9 | 103.3 | 99.0 | 115.7 | met |
-| SFDR, input common mode 0.85 V / 0.95 V (dB), the project's own row | ≥ 66 | 108.3 / 107.7 | 102.1 / 103.1 | 99.0 / 98.2 | 114.2 / 114.7 | met |
-| Settling to 0.6 mV after the hold edge, both ends of the input common mode (ns) | ≤ 80 | 47.7 | 69.9 | 57.0 | 41.6 | met |
-| Supply spur, 50 mVpp at 1.1 MHz, worst of 5 mismatch samples (dBFS) | ≤ -60 | -84.7 | -75.8 | -75.6 | -89.3 | met |
-| Sampled noise at 85 C, estimate from .noise (µV rms) | ≤ 150 | 141.9 | 135.7 | 135.7 | 148.8 | met |
-| Supply current (mA) | ≤ 1.1 at tt | 0.802 | | | | met |
-| Phase margin of the hold loop (degrees) | ≥ 55 | 73.2 | 73.8 | 70.8 | 77.7 | met |
+| SFDR, 1.2 Vpp at 2.383 MHz (dB) | ≥ 66 | 107.6 | 103.9 | 98.7 | 114.4 | met |
+| SFDR, input common mode 0.85 V / 0.95 V (dB), the project's own row | ≥ 66 | 107.2 / 108.7 | 102.7 / 104.2 | 98.9 / 98.3 | 113.5 / 114.8 | met |
+| Settling to 0.6 mV after the hold edge, both ends of the input common mode (ns) | ≤ 80 | 47.8 | 70.1 | 57.1 | 41.7 | met |
+| Supply spur, 50 mVpp at 1.1 MHz, worst of 5 mismatch samples (dBFS) | ≤ -60 | -84.9 | -76.2 | -75.8 | -89.3 | met |
+| Sampled noise at 85 C, estimate from .noise (µV rms) | ≤ 150 | 141.9 | 135.7 | 135.7 | 148.7 | met |
+| Supply current (mA) | ≤ 1.1 at tt | 0.803 | | | | met |
+| Phase margin of the hold loop (degrees) | ≥ 55 | 73.3 | 73.8 | 70.8 | 77.8 | met |
 | Phase margin of the common-mode loop (degrees) | ≥ 55 | 98.6 | 96.1 | 99.2 | 99.2 | met |
-| Bootstrap stress above vdd, all-zero start (mV) | ≤ 100 | 14.0 | 88.1 | 50.7 | 11.1 | met |
+| Bootstrap stress above vdd, all-zero start (mV) | ≤ 100 | 14.2 | 88.6 | 54.5 | 11.2 | met |
 | Bias current after a supply ramp, 1 µs and 100 µs (µA) | 3 to 30 | 12.0 | 8.5 | 11.3 | 12.8 | met |
 | Bias up after the end of a 1 µs ramp (µs), the project's own row | ≤ 1 | 0.15 | 0.48 | 0.25 | 0.06 | met |
-| Output common mode at the sample against vcm (mV), the project's own row | ≤ 30 | 7.5 | 1.2 | 4.8 | 11.4 | met |
+| Output common mode at the sample against vcm (mV), the project's own row | ≤ 30 | 3.3 | 5.9 | 9.1 | 4.2 | met |
 | Average vcm current (µA), the project's own row | ≤ 5 | 3.2 | 2.8 | 2.9 | 3.6 | met |
 | Offset, 3 sigma about the mean of 5 mismatch samples (mV) | reported | -2.5 to 1.2 | | | | |
-| Gain error (%) | reported | -0.073 | -0.073 | -0.093 | -0.081 | |
-| Core alone: SFDR of the sample held on Cs, extracted (dB) | ≥ 66 | 72.0 | 72.6 | 74.8 | 74.0 | met |
+| Gain error (%) | reported | -0.073 | -0.072 | -0.092 | -0.081 | |
+| Model against transistor SFDR, bin 61 of 128, model noise off (dB) | ≤ 3 | 2.68 | 1.75 | 2.41 | 0.38 | met |
+| Model SFDR, 4096 points at bin 1951, with noise (dB) | ≥ 72 at tt, stretch | 92.9 | 93.2 | 93.2 | 92.5 | met |
+| Model SFDR at tt (dB), the project's own row | ≥ 66 | 92.9 | | | | met |
+| Core alone: SFDR of the sample held on Cs, extracted (dB) | ≥ 66 | 73.0 | 73.3 | 75.7 | 76.8 | met |
 
-The core's own row comes from `signoff run signoff/sh_core.toml` of revision 7f1da8e, whose core and next stage are the same, which also passes DRC (Magic and KLayout) with no error and LVS with a match. Its figure is the voltage across each sampling capacitor, which includes the share of the input switch's turn-off charge that the floating bottom plate passes to the top plate's parasitic, so it reads well below the whole circuit, where the summing node's charge is what reaches the output.
+The core's own row comes from `signoff run signoff/sh_core.toml` in the same run, which also passes DRC (Magic and KLayout) with no error and LVS with a match. Its figure is the voltage across each sampling capacitor, which includes the share of the input switch's turn-off charge that the floating bottom plate passes to the top plate's parasitic, so it reads well below the whole circuit, where the summing node's charge is what reaches the output.
 
-The extraction moves the SFDR by at most 6 dB, far above the limit, and the other figures less. The table compares revision 20404ad, whose Miller capacitors were 6.0 pF a side, with sh_core from its schematic (`signoff sim signoff/klaxon_hold.toml sfdr --schematic --at incm=0.9`, and `stress spur --schematic --samples 0`) and from its extraction (the whole sign-off run of that revision, and `spur --samples 0` for the spur without mismatch).
+The extraction moves the SFDR by at most 6 dB, far above the limit, and the other figures less. The table compares revision 20404ad, whose Miller capacitors were 6.0 pF a side and whose gate net still ran on two tracks, with sh_core from its schematic (`signoff sim signoff/klaxon_hold.toml sfdr --schematic --at incm=0.9`, and `stress spur --schematic --samples 0`) and from its extraction (the whole sign-off run of that revision, and `spur --samples 0` for the spur without mismatch).
 
 | Figure | View of sh_core | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -50,27 +53,109 @@ The extraction moves the SFDR by at most 6 dB, far above the limit, and the othe
 | Supply spur, nominal (dBFS) | schematic | -86.4 | -78.4 | -77.6 | -93.3 |
 | Supply spur, nominal (dBFS) | extracted | -85.1 | -77.1 | -76.4 | -93.2 |
 
-The extraction adds 24 mV of stress at ss_cold, on the input bootstraps' M9 and M13 at turn-off, and about 1.3 dB to the spur at the slow corners.
+The extraction added 24 mV of stress at ss_cold in that revision, on the input bootstraps' M9 and M13 at turn-off, and about 1.3 dB to the spur at the slow corners.
 
-The stress row's figure is the worst peak of the whole 2 µs run from an all-zero start. At every corner that peak recurs in steady state, so the figure after the first microsecond is the same within 0.7 mV (14.0, 87.4, 50.6 and 11.1 mV), on the input bootstraps' M13 at the slow corners and on M7 of a CMFB booster at tt and ff_cold. The input bootstraps' gate node carries about 62 fF on the extraction (21 fF of wiring, read from the charge-sharing ratio k of 0.85 at ff_cold), more than the 55 fF the plan allows, and this stands in the pending list. vr at the sample is 1.062, 1.010, 1.091 and 1.035 V at the four corners, and the reset booster pulls it 0.25 to 0.56 mV below its mean. The loop testbench also gives the open-loop gain at vr - 90 mV and vr + 90 mV, 68.4 dB at the least (ss_cold, top of the span), and the inner common-mode loop gain, 0.137 at the most (ss_cold, bottom of the span) against 0.5.
+The stress row's figure is the worst peak of the whole 2 µs run from an all-zero start, and at every corner it recurs in steady state after the first microsecond. The worst devices are the input bootstraps' x17 (M13) at the slow corners and M7 of a CMFB booster at tt and ff_cold. The input bootstraps' gate net runs on one metal3 track, which gives it 12.6 fF of wiring in the extraction, about 54 fF in all with the devices' own, and a charge-sharing ratio k of about 0.87 at ff_cold with the MIM low, inside the 55 fF that the plan allows (doc/failures.rst). vr at the sample is 1.062, 1.010, 1.091 and 1.035 V at the four corners, and the reset booster pulls it 0.25 to 0.56 mV below its mean. The loop testbench of revision fd53942 also gave the open-loop gain at vr - 90 mV and vr + 90 mV, 68.4 dB at the least (ss_cold, top of the span), and the inner common-mode loop gain, 0.137 at the most (ss_cold, bottom of the span) against 0.5.
 
-Each block's testbench was also run, on revision 7f1da8e with 6.0 pF Miller capacitors, at the four crossings of the specification's ranges (ss at 1.98 V and -40 C, ff at 1.62 V and 85 C, and each process with the opposite passives), as doc/crossings.rst records with every figure. Every block works there. The CMFB testbench misses its 10 mV recovery criterion at ff, 1.62 V and 85 C (15.1 mV), while the whole circuit at that crossing holds its output common mode 15.6 mV from vcm with 102.5 dB of SFDR, and this stands in the pending list.
+Each block's testbench was run, on revision 7f1da8e with 6.0 pF Miller capacitors, at the four crossings of the specification's ranges (ss at 1.98 V and -40 C, ff at 1.62 V and 85 C, and each process with the opposite passives), as doc/crossings.rst records with every figure. Every block works there. With the replica sink of the bias narrowed to 0.96 µm the CMFB testbench settles within 5.7 mV of vcm at every corner and crossing, and `make cmrecovery` returns the whole IP to within 3.0 mV at ff_cold and 7.3 mV at ss_cold.
+
+## Model
+
+model/ holds a real-number SystemVerilog model of the whole sample-and-hold for the converter's designers, with one module a block: the input switch of each side (klaxon_hold_track), the flip-around hold loop (klaxon_hold_loop), the output noise (klaxon_hold_noise) and the top level klaxon_hold, which has the IP's pins plus an integration tick, a reset and noise_on. It runs in Verilator 5. model/harness.cpp drives the phases of the timing table on a tick of 10 ps, a coherent tone and an optional supply ripple, and writes the differential output at 195.5 ns of each period after six skipped periods, as the transistor testbench samples it. `python3 -m klaxon.model` builds it from a file of parameters and runs it.
+
+| Block | Equation |
+|---|---|
+| Track, while p1 is high | dvc/dt = (vin - vc) / (Ron(vin) Cs), Ron(v) = RON_0 exp(RON_1 x + RON_2 x² + RON_3 x³ + RON_4 x⁴), x = v - 0.9 V |
+| Sample | vs = vcp - vcn when p1e falls |
+| Hold, while p2 is high | du/dt = clamp(ωi (vs - vo) - ωi u / T(vo), ±SLEW_RATE), dvo/dt = ω2 (u - vo), 1/T(vo) = INVERSE_GAIN_0 + ... + INVERSE_GAIN_4 vo⁴ |
+| Reset, while p1e is high | u and vo decay with RESET_TAU |
+| Output | vo + OFFSET + a Gaussian sample of NOISE_RMS drawn at each hold + SUPPLY_GAIN (vdd - SUPPLY_NOMINAL) |
+
+ω2 is 2π SECOND_POLE and ωi is 2π CROSSOVER (1 + (CROSSOVER / SECOND_POLE)²)^½, so that the loop gain crosses unity at CROSSOVER. In steady state vo = vs T / (1 + T).
+
+No parameter value is written in the model or committed. The model testbench (bench model, `python3 -m klaxon.fit`) fits every one at each corner from block testbenches of the same sign-off run, which it runs through signoff's header and netlist, and then builds and runs the model in its run folder (params.json, ron.txt, model_128.txt, model_4096.txt).
+
+| Parameter | Testbench | Fit |
+|---|---|---|
+| RON_P_k, RON_N_k | benches/model/switch.sp: boot_switch from its schematic, its input on a staircase of 25 levels from 0.6 to 1.2 V, 20 µA drawn in track | ln Ron against input, fourth order, read 2 ns before p1e falls |
+| SAMPLING_CAP | the same deck, one side of sample_caps with its bottom plate ramped by 0.6 V in 100 ns | current times time over voltage |
+| OFFSET, INVERSE_GAIN_k | benches/model/hold.sp: the whole IP, sh_core extracted, on a staircase of 25 input levels, each after one of the other sign as a tone near half the sample rate steps | held output at 195.5 ns, 1/T = vs / vo - 1 fitted against vo, fourth order |
+| SLEW_RATE | the same run | the output's ramp from 20% to 60% of the largest holds, after their first 2 ns, which hold the flip switches' charge-sharing spike |
+| RESET_TAU | the same run | share of the previous sample left when p1e falls |
+| CROSSOVER, SECOND_POLE | benches/loop.sp | crossover of the hold loop, second pole from its phase margin as a two-pole loop |
+| NOISE_RMS | benches/noise.sp | the .noise estimate of the sample, track and hold, at 85 C as the specification states the noise |
+| SUPPLY_GAIN | benches/noise.sp | ac from vdd to the differential output in the hold operating point at 1.1 MHz, from the same deck at 85 C |
+
+The model's fitted figures of the sign-off run of revision 43014c8:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Ron at 0.9 V (Ω) and its span over 0.6 to 1.2 V (Ω) | 82.2, 6.2 | 90.2, 11.4 | 119.1, 13.4 | 47.3, 2.4 |
+| SAMPLING_CAP (pF) | 2.000 | 2.256 | 2.256 | 1.758 |
+| Loop gain at zero output, 1/INVERSE_GAIN_0 (dB) | 63.4 | 63.9 | 61.1 | 62.2 |
+| CROSSOVER, SECOND_POLE (MHz) | 25.1, 83.7 | 19.6, 67.5 | 20.1, 57.7 | 31.9, 147.5 |
+| SLEW_RATE, differential (V/µs) | 20.3 | 12.9 | 17.7 | 23.3 |
+| RESET_TAU (ns) | 8.2 | 7.8 | 19.9 | 5.9 |
+| NOISE_RMS at 85 C (µV) | 141.9 | 135.7 | 135.7 | 148.7 |
+| Transistor SFDR, bin 61 of 128 (dB) | 107.6 | 103.9 | 98.7 | 114.4 |
+| Model SFDR, bin 61 of 128, noise off (dB) | 110.3 | 105.6 | 101.1 | 114.7 |
+| model_agreement, the gap (dB) | 2.68 | 1.75 | 2.41 | 0.38 |
+| Model SFDR, SNDR (dB) and ENOB, 4096 points at bin 1951, noise on | 92.9, 69.5, 11.25 | 93.2, 69.9, 11.31 | 93.2, 69.8, 11.31 | 92.5, 69.1, 11.18 |
+
+SUPPLY_GAIN reads below 1e-12 at every corner, because without mismatch the two halves of the hold operating point are equal, so the model carries no supply spur. The spur testbench's mismatch samples carry it instead.
+
+model_agreement compares like with like. The model testbench runs the sfdr testbench's own deck at the same corner in the same sign-off run (sh_core extracted, tone at bin 61 of 128, six periods skipped) and the model at the same tone and record length, sampled at the same instant (195.5 ns, 95 ns after the p2 edge), with its noise off. The model reads 0.3 to 2.7 dB above the transistors, so it leaves out a share of the distortion. The largest gap is 2.68 dB at tt, 0.32 dB inside the limit. In the transistor record the third harmonic sets the SFDR at every corner. A Python copy of the model's equations, run on the fit of an earlier revision (f6a18b9) at tt, gave -111.5 dBc from the hold transfer alone and -118.9 dBc from the switch resistance alone, so the model's third harmonic comes mostly from the hold. The held output after a step also depends on the previous sample, because the output short leaves part of it at the end of track (RESET_TAU is 20 ns at ss_hot). A staircase that held each level for two periods, run outside signoff at ss_hot, read up to 0.26 mV between the first and second sample of a level, and its second samples gave a third harmonic 5 dB higher than the first. The hold staircase therefore steps between levels of opposite sign, as the tone at bin 61 of 128 does, and the fitted loop gain holds that memory for tones near half the sample rate. At low input frequencies the model keeps the same transfer, so its SFDR there is an estimate. Ron is fitted from boot_switch's schematic while the transistor run uses the extracted core, whose switch has the same devices.
+
+### Numerical floor of the sfdr testbench
+
+`make sfdrfloor` runs the sfdr testbench at tt twice, once as signed off (reltol 1e-4, 0.5 ns step, 1 ns largest step) and once with reltol ten times tighter and half the step, and prints the SFDR of both and the largest bin of the difference of the two records apart from DC and the tone. On the circuit of revision 43014c8 it gives 107.61 dB and 108.83 dB, and the difference's largest bin (bin 27) lies at -121.6 dBFS, 14.0 dB below the third harmonic of the signed-off record, so the transistor figure lies above the simulator's own error and the sfdr testbench keeps its tolerances. The same comparison at ss_cold on the circuit of revision fd53942 (the decks that signoff wrote, run with plain ngspice) gave 103.33 against 103.18 dB, with the difference's largest bin at -115.0 dBFS, 11.7 dB below the spur. A margin of 12 dB still lets the simulator's error move the third harmonic by up to about 2 dB, which is the size of the difference between the tied and untied sfdr decks at ss_cold in the design review (C9).
+
+### Records from the model
+
+The records too long for CI come from the model fitted at tt. `make modelsweeps MODEL_FIT=FOLDER` builds the model from a model testbench's params.json (by default the one that `make modelfit` writes) and runs the 4096-point record with noise and the two sweeps, each without and with noise. From the model fitted in the sign-off run of revision 43014c8 at tt:
+
+| Input level (dBFS) | SFDR, noise off (dB) | SFDR, noise on (dB) | SNDR, noise on (dB) | ENOB |
+|---|---|---|---|---|
+| -40 | 180.29 | 52.85 | 29.46 | 4.60 |
+| -30 | 170.29 | 62.86 | 39.47 | 6.26 |
+| -20 | 156.63 | 72.86 | 49.47 | 7.92 |
+| -12 | 140.22 | 80.86 | 57.47 | 9.25 |
+| -6 | 126.82 | 86.86 | 63.47 | 10.25 |
+| -3 | 119.11 | 89.86 | 66.47 | 10.75 |
+| -1 | 113.36 | 91.86 | 68.47 | 11.08 |
+| 0 | 110.28 | 92.86 | 69.47 | 11.25 |
+
+The tone is at bin 1951 (2.3816 MHz) for the level sweep, and at 0 dBFS for the frequency sweep.
+
+| Input frequency (MHz) | SFDR, noise off (dB) | SFDR, noise on (dB) | SNDR, noise on (dB) | ENOB |
+|---|---|---|---|---|
+| 0.0378 | 110.93 | 92.86 | 69.47 | 11.25 |
+| 0.1550 | 110.93 | 92.86 | 69.47 | 11.25 |
+| 0.3113 | 110.92 | 92.86 | 69.47 | 11.25 |
+| 0.6238 | 110.88 | 92.86 | 69.46 | 11.25 |
+| 1.2488 | 110.74 | 92.86 | 69.47 | 11.25 |
+| 1.8689 | 110.52 | 92.86 | 69.46 | 11.25 |
+| 2.3816 | 110.28 | 92.86 | 69.47 | 11.25 |
+| 2.4988 | 110.22 | 92.86 | 69.46 | 11.25 |
+
+Without noise the SFDR falls by 2 dB for each dB of level, as a third harmonic does, and by 0.7 dB from 38 kHz to Nyquist, where the switch's share grows. With noise the largest spur of 4096 bins is a noise bin about 93 dB below the tone at every frequency. The 4096-point record with noise at 0 dBFS gives 92.86 dB of SFDR, 69.47 dB of SNDR and 11.25 bits of ENOB.
 
 ## CPU time
 
-The CPU time of each run was read from its run folder in the whole sign-off run above, where every run had a core of its own. The two configurations make 69 runs and take about 115 CPU minutes in all (107 for klaxon_hold, 7.5 for the core testbench), 14 and 2 minutes of wall time on 8 cores, against a budget of 180 CPU minutes. The same runs took 78 CPU minutes for klaxon_hold in the run of revision 20404ad, so the figures vary by a third with the machine's load.
+The CPU time of each run was read from its run folder in the whole sign-off run above, where every run had a core of its own. The two configurations take about 126 CPU minutes in all (105 for the rows of klaxon_hold, about 12 for its planted faults, which refit the model at tt on a clean and a faulted copy, and 8.6 for the core testbench), and `.ci/run` took about 25 minutes of wall time on 8 cores, against a budget of 180 CPU minutes.
 
 | Testbench | Runs in a whole sign-off | CPU minutes of one run at tt | CPU minutes in all |
 |---|---|---|---|
-| sfdr (centre and both ends of the input common mode) | 12 | 4.2 to 4.9 | 55.4 |
-| spur (5 mismatch samples) | 20 | 1.6 to 2.0 | 37.2 |
-| settling (and 5 mismatch samples at tt) | 9 | 0.7 to 0.8 | 6.5 |
-| core (sh_core alone, revision 7f1da8e) | 4 | 1.8 | 7.5 |
-| stress | 4 | 0.6 | 2.8 |
-| loop | 4 | 0.6 | 2.6 |
-| noise | 4 | 0.4 | 1.6 |
-| current | 4 | 0.3 | 1.2 |
-| startup | 4 | 0.02 | 0.1 |
+| sfdr (centre and both ends of the input common mode) | 12 | 3.2 to 3.8 | 41.8 |
+| spur (5 mismatch samples) | 20 | 1.4 to 1.6 | 27.8 |
+| model (block fits, transistor sfdr deck, model build and runs) | 4 | 6.0 | 24.5 |
+| core (sh_core alone) | 4 | 2.2 | 8.6 |
+| settling (and 5 mismatch samples at tt) | 9 | 0.4 to 0.6 | 4.4 |
+| stress | 4 | 0.5 | 2.4 |
+| loop | 4 | 0.5 | 2.2 |
+| noise | 4 | 0.2 | 1.0 |
+| current | 4 | 0.2 | 0.7 |
+| startup | 4 | 0.03 | 0.1 |
 
 ## Ports
 
@@ -90,7 +175,7 @@ vcm carries no DC load from the OTA. It does carry the switched charge of the su
 
 ## Use
 
-The project needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Magic, KLayout, GNU make, Python 3 with numpy and pytest, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification from the testbenches in benches/ and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason.
+The project needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Magic, KLayout, Verilator 5 with a C++ compiler, GNU make, Python 3 with numpy, pytest and matplotlib, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification from the testbenches in benches/ and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason.
 
 Set up and run the main job, the SFDR testbench at the typical corner, on a fresh machine:
 
@@ -98,15 +183,15 @@ Set up and run the main job, the SFDR testbench at the typical corner, on a fres
 python3 -m pip install numpy pytest && make netlists layout && signoff sim signoff/klaxon_hold.toml sfdr --corner tt
 ```
 
-Run the tests of the measurement code and the error budget (the target installs numpy and pytest itself):
+Run the tests of the measurement code, the model and its fit, the plots and the error budget (the target installs numpy, pytest and matplotlib itself):
 
 ```
 make test
 ```
 
-`make signoff` runs the whole sign-off of both configurations and `.ci/run` runs everything that CI runs. The block testbenches take their corner from make's CORNER (tt, ss_cold, ss_hot, ff_cold and the crossings below): `make checks CORNER=ss_cold` runs each block's testbench, `make switches CORNER=ss_cold` prints each switch's resistance against its limit, `make cmrecovery CORNER=ss_cold` starts the whole IP from a 50 mV common-mode offset and from both rails, and `make crossings` runs the block testbenches at the four crossings.
+`make signoff` runs the whole sign-off of both configurations and `.ci/run` runs everything that CI runs. The block testbenches take their corner from make's CORNER (tt, ss_cold, ss_hot, ff_cold and the crossings below): `make checks CORNER=ss_cold` runs each block's testbench, `make switches CORNER=ss_cold` prints each switch's resistance against its limit, `make cmrecovery CORNER=ss_cold` starts the whole IP from a 50 mV common-mode offset and from both rails, and `make crossings` runs the block testbenches at the four crossings. `make modelfit` runs the model testbench at tt, `make modelsweeps` the model's long records, `make sfdrfloor` the numerical floor of the sfdr testbench, and `make plots REVISION=... RUNS=...` draws the datasheet's curves from a whole sign-off run (`python3 -m klaxon.plots`).
 
-Two faults are planted by signoff in a copy of the project, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug. The bias start-up pull-up with its gate on vdd leaves the bias off, which the startup row catches at every corner. A unit capacitor of the core whose bottom plate is drawn on the far track lands on botn, which LVS of sh_core catches.
+Three faults are planted by signoff in a copy of the project, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug. The bias start-up pull-up with its gate on vdd leaves the bias off, which the startup row catches at every corner. The bootstrap capacitor C3 of boot_switch with its bottom plate returned to the switch input instead of cbot leaves the switch's gate drive to follow the input: the model testbench refits the model at tt from the faulted block, its switch resistance runs from 0.4 to 17 kΩ, and the project's row model_sfdr_typical catches it (32.7 dB against 66 dB in the sign-off run of revision 43014c8). A unit capacitor of the core whose bottom plate is drawn on the far track lands on botn, which LVS of sh_core catches.
 
 ## Files
 
@@ -114,11 +199,13 @@ Two faults are planted by signoff in a copy of the project, each a patch under t
 |---|---|
 | xschem/ | leaf schematics and symbols (boot_switch, gate_booster, sample_caps, flip_switches, ota, cmfb, bias) |
 | spice/ | sh_core and klaxon_hold, the levels above the leaves |
-| layout/ | the Magic Tcl script that draws sh_core, and the script that renders its picture |
+| layout/ | the Magic Tcl script that draws sh_core |
 | benches/ | one ngspice testbench per row group, shared clock, supply and start-up includes |
 | benches/cells/ | block testbenches, at the corner that make's CORNER names |
 | benches/checks/ | whole-IP runs outside signoff |
-| klaxon/ | Python measurements run after the testbenches (SFDR, spur, settling, stress, noise, loop gain) and the error budget |
+| benches/model/ | the block testbenches of the model fit (input switch, hold transfer) |
+| model/ | the real-number SystemVerilog model and its Verilator harness |
+| klaxon/ | Python measurements run after the testbenches (SFDR, spur, settling, stress, noise, loop gain), the error budget, the model fit (fit), the model's runner (model) and the datasheet's curves (plots) |
 | signoff/ | the two configurations (klaxon_hold, the whole IP, and sh_core, the drawn core), the copies of the locked limits and the pending list |
 | tests/ | pytest files, tests/cases/ (inputs the project writes), tests/faults/ (planted faults) |
-| doc/ | design review, design failures, crossings, the layout picture |
+| doc/ | datasheet and its curves, design review, design failures, crossings |

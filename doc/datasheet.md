@@ -76,24 +76,63 @@ Min, Typ and Max are taken over the four corners, and Typ is the tt corner. The 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| SFDR | 1.2 Vpp differential | 99.0 | 108.9 | 115.7 | dB | ≥ 66 | extracted | fd53942, sfdr |
-| SFDR | input common mode 0.85 V | 99.0 | 108.3 | 114.2 | dB | ≥ 66 | extracted | fd53942, sfdr |
-| SFDR | input common mode 0.95 V | 98.2 | 107.7 | 114.7 | dB | ≥ 66 | extracted | fd53942, sfdr |
-| Settling time | full-scale hold, to ± 0.6 mV (0.05% of full scale), input common mode 0.85 V and 0.95 V | 41.6 | 47.7 | 69.9 | ns | ≤ 80 | extracted | fd53942, settling |
-| Supply spur | 50 mVpp ripple at 1.1 MHz on vdd, worst of 5 mismatch samples | -89.3 | -84.7 | -75.6 | dBFS | ≤ -60 | extracted | fd53942, spur |
-| Sampled output noise | differential, rms, at 85 C, an estimate from .noise | 135.7 | 141.9 | 148.8 | µV | ≤ 150 | extracted | fd53942, noise |
-| Supply current | average at 5 MS/s, tt only | | 0.802 | | mA | ≤ 1.1 at tt | extracted | fd53942, current |
-| vcm current | average, vcm from 1 kΩ with 10 pF to vss | 2.8 | 3.2 | 3.6 | µA | ≤ 5 | extracted | fd53942, current |
-| Output common mode | at the sample, against vcm, full-scale tone | 1.2 | 7.5 | 11.4 | mV | ≤ 30 | extracted | fd53942, sfdr |
-| Phase margin, hold loop | by loop-breaking | 70.8 | 73.2 | 77.7 | degrees | ≥ 55 | extracted | fd53942, loop |
-| Phase margin, common-mode loop | by loop-breaking, in hold | 96.1 | 98.6 | 99.2 | degrees | ≥ 55 | extracted | fd53942, loop |
-| Bootstrap stress | peak \|vgs\|, \|vgd\| or \|vds\| above vdd, 1 ns edges, from an all-zero start | 11.1 | 14.0 | 88.1 | mV | ≤ 100 | extracted | fd53942, stress |
-| Bias current | after a supply ramp of 1 µs and of 100 µs | 8.5 | 12.0 | 12.8 | µA | 3 to 30 | schematic | fd53942, startup |
-| Bias start-up time | from the end of a 1 µs supply ramp to 90% of the final bias current | 0.06 | 0.15 | 0.48 | µs | ≤ 1 | schematic | fd53942, startup |
-| Offset | differential, untrimmed, 3 sigma about the mean of 5 mismatch samples, tt only | -2.5 | | 1.2 | mV | reported | extracted | fd53942, settling |
-| Gain error | against unity, untrimmed | -0.093 | -0.073 | -0.073 | % | reported | extracted | fd53942, settling |
-| Core SFDR | sample across each sampling capacitor of the core alone, 1.2 Vpp differential | 72.0 | 72.0 | 74.8 | dB | ≥ 66 | extracted | 7f1da8e, core |
-| Core area | drawn core | | 22,833 | | µm² | | layout | fd53942, make layout |
+| SFDR | 1.2 Vpp differential | 98.7 | 107.6 | 114.4 | dB | ≥ 66 | extracted | 43014c8, sfdr |
+| SFDR | input common mode 0.85 V | 98.9 | 107.2 | 113.5 | dB | ≥ 66 | extracted | 43014c8, sfdr |
+| SFDR | input common mode 0.95 V | 98.3 | 108.7 | 114.8 | dB | ≥ 66 | extracted | 43014c8, sfdr |
+| Settling time | full-scale hold, to ± 0.6 mV (0.05% of full scale), input common mode 0.85 V and 0.95 V | 41.7 | 47.8 | 70.1 | ns | ≤ 80 | extracted | 43014c8, settling |
+| Supply spur | 50 mVpp ripple at 1.1 MHz on vdd, worst of 5 mismatch samples | -89.3 | -84.9 | -75.8 | dBFS | ≤ -60 | extracted | 43014c8, spur |
+| Sampled output noise | differential, rms, at 85 C, an estimate from .noise | 135.7 | 141.9 | 148.7 | µV | ≤ 150 | extracted | 43014c8, noise |
+| Supply current | average at 5 MS/s, tt only | | 0.803 | | mA | ≤ 1.1 at tt | extracted | 43014c8, current |
+| vcm current | average, vcm from 1 kΩ with 10 pF to vss | 2.8 | 3.2 | 3.6 | µA | ≤ 5 | extracted | 43014c8, current |
+| Output common mode | at the sample, against vcm, full-scale tone | 3.3 | 3.3 | 9.1 | mV | ≤ 30 | extracted | 43014c8, sfdr |
+| Phase margin, hold loop | by loop-breaking | 70.8 | 73.3 | 77.8 | degrees | ≥ 55 | extracted | 43014c8, loop |
+| Phase margin, common-mode loop | by loop-breaking, in hold | 96.1 | 98.6 | 99.2 | degrees | ≥ 55 | extracted | 43014c8, loop |
+| Bootstrap stress | peak \|vgs\|, \|vgd\| or \|vds\| above vdd, 1 ns edges, from an all-zero start | 11.2 | 14.2 | 88.6 | mV | ≤ 100 | extracted | 43014c8, stress |
+| Bias current | after a supply ramp of 1 µs and of 100 µs | 8.5 | 12.0 | 12.8 | µA | 3 to 30 | schematic | 43014c8, startup |
+| Bias start-up time | from the end of a 1 µs supply ramp to 90% of the final bias current | 0.06 | 0.15 | 0.48 | µs | ≤ 1 | schematic | 43014c8, startup |
+| Offset | differential, untrimmed, 3 sigma about the mean of 5 mismatch samples, tt only | -2.5 | | 1.2 | mV | reported | extracted | 43014c8, settling |
+| Gain error | against unity, untrimmed | -0.092 | -0.073 | -0.072 | % | reported | extracted | 43014c8, settling |
+| Core SFDR | sample across each sampling capacitor of the core alone, 1.2 Vpp differential | 73.0 | 73.0 | 76.8 | dB | ≥ 66 | extracted | 43014c8, core |
+| Core area | drawn core | | 22,833 | | µm² | | layout | 43014c8, make layout |
+
+### Model
+
+The real-number SystemVerilog model in model/ is fitted at each corner from block testbenches of the same sign-off run (README, Model). Its SFDR figures below are the model's own, and the gap compares it with the transistor run at the same corner, tone, record length and sampling instant, with the model's noise off. SNDR and ENOB include the model's noise, a seeded Gaussian sequence of the .noise estimate at 85 C.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
+|---|---|---|---|---|---|---|---|---|
+| Model against transistor SFDR | bin 61 of 128, magnitude of the difference | 0.38 | 2.68 | 2.68 | dB | ≤ 3 | model and extracted | 43014c8, model |
+| Model SFDR | 4096 points, bin 1951, with noise | 92.5 | 92.9 | 93.2 | dB | ≥ 72 at tt, stretch | model | 43014c8, model |
+| Model SNDR | 4096 points, bin 1951, with noise | 69.1 | 69.5 | 69.9 | dB | | model | 43014c8, model |
+| Model ENOB | 4096 points, bin 1951, with noise | 11.18 | 11.25 | 11.31 | bits | | model | 43014c8, model |
+
+SFDR, SNDR and ENOB against input level and against input frequency at tt, 4096 points, from the model fitted at tt in the run of revision 43014c8 (`make modelsweeps`):
+
+| Input level (dBFS) | SFDR, noise off (dB) | SFDR, noise on (dB) | SNDR, noise on (dB) | ENOB |
+|---|---|---|---|---|
+| -40 | 180.29 | 52.85 | 29.46 | 4.60 |
+| -30 | 170.29 | 62.86 | 39.47 | 6.26 |
+| -20 | 156.63 | 72.86 | 49.47 | 7.92 |
+| -12 | 140.22 | 80.86 | 57.47 | 9.25 |
+| -6 | 126.82 | 86.86 | 63.47 | 10.25 |
+| -3 | 119.11 | 89.86 | 66.47 | 10.75 |
+| -1 | 113.36 | 91.86 | 68.47 | 11.08 |
+| 0 | 110.28 | 92.86 | 69.47 | 11.25 |
+
+The tone is at bin 1951 (2.3816 MHz) for the level sweep, and at 0 dBFS for the frequency sweep.
+
+| Input frequency (MHz) | SFDR, noise off (dB) | SFDR, noise on (dB) | SNDR, noise on (dB) | ENOB |
+|---|---|---|---|---|
+| 0.0378 | 110.93 | 92.86 | 69.47 | 11.25 |
+| 0.1550 | 110.93 | 92.86 | 69.47 | 11.25 |
+| 0.3113 | 110.92 | 92.86 | 69.47 | 11.25 |
+| 0.6238 | 110.88 | 92.86 | 69.46 | 11.25 |
+| 1.2488 | 110.74 | 92.86 | 69.47 | 11.25 |
+| 1.8689 | 110.52 | 92.86 | 69.46 | 11.25 |
+| 2.3816 | 110.28 | 92.86 | 69.47 | 11.25 |
+| 2.4988 | 110.22 | 92.86 | 69.46 | 11.25 |
+
+Without noise the SFDR falls by 2 dB for each dB of level, as a third harmonic does, and by 0.7 dB from 38 kHz to Nyquist, where the switch's share grows. With noise the largest spur of 4096 bins is a noise bin about 93 dB below the tone at every frequency. The 4096-point record with noise at 0 dBFS gives 92.86 dB of SFDR, 69.47 dB of SNDR and 11.25 bits of ENOB.
 
 The noise testbench runs at 85 C at every corner, so ss_cold and ss_hot give the same figure. The core's own SFDR reads below that of the whole circuit because it includes the share of the input switch's turn-off charge that the floating bottom plate passes to the top plate's parasitic, which the flip-around hold keeps away from the output. The core passes DRC in Magic and KLayout with no error and LVS with a match.
 
@@ -101,20 +140,20 @@ The noise testbench runs at 85 C at every corner, so ss_cold and ss_hot give the
 
 ![Output spectrum](spectrum.png)
 
-Output spectrum at tt from the transistors (128 points) and the model (4096 points), drawn by `python3 -m klaxon.plots` from the sfdr and model runs of the revision in its title.
+Output spectrum at tt from the transistors (128 points) and the model (4096 points), drawn by `python3 -m klaxon.plots` from the sfdr and model runs of revision 43014c8.
 
 ![Settling](settling.png)
 
-Slowest full-scale hold edge at tt with the ± 0.6 mV band, drawn by `python3 -m klaxon.plots` from the settling run of revision fd53942.
+Slowest full-scale hold edge at tt with the ± 0.6 mV band, drawn by `python3 -m klaxon.plots` from the settling run of revision 43014c8.
 
 ![Switch resistance](switch_resistance.png)
 
-On-resistance of the input switches against input voltage at the four corners, drawn by `python3 -m klaxon.plots` from the model runs of the revision in its title.
+On-resistance of the input switches against input voltage at the four corners, drawn by `python3 -m klaxon.plots` from the model runs of revision 43014c8, with the resistance from boot_switch's schematic.
 
 ![Bootstrap stress](stress.png)
 
-Peak stress above vdd of every input and bootstrap device at the four corners, drawn by `python3 -m klaxon.plots` from the stress runs of revision fd53942. The bootstrap stress row also covers the CMFB's gate boosters, whose M7 sets the row's figure at tt and ff_cold.
+Peak stress above vdd of every input and bootstrap device at the four corners, drawn by `python3 -m klaxon.plots` from the stress runs of revision 43014c8. The bootstrap stress row also covers the CMFB's gate boosters, whose M7 sets the row's figure at tt and ff_cold.
 
 ![Core layout](sh_core_layout.png)
 
-Layout of the drawn core, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision fd53942.
+Layout of the drawn core, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision 43014c8.
