@@ -104,7 +104,7 @@ The model's fitted figures of the sign-off run of revision 43014c8:
 
 SUPPLY_GAIN reads below 1e-12 at every corner, because without mismatch the two halves of the hold operating point are equal, so the model carries no supply spur. The spur testbench's mismatch samples carry it instead.
 
-model_agreement compares like with like. The model testbench runs the sfdr testbench's own deck at the same corner in the same sign-off run (sh_core extracted, tone at bin 61 of 128, six periods skipped) and the model at the same tone and record length, sampled at the same instant (195.5 ns, 95 ns after the p2 edge), with its noise off. The model reads 0.3 to 2.7 dB above the transistors, so it leaves out a share of the distortion. The largest gap is 2.68 dB at tt, 0.32 dB inside the limit. In the transistor record the third harmonic sets the SFDR at every corner. A Python copy of the model's equations, run on the fit of an earlier revision (f6a18b9) at tt, gave -111.5 dBc from the hold transfer alone and -118.9 dBc from the switch resistance alone, so the model's third harmonic comes mostly from the hold. The held output after a step also depends on the previous sample, because the output short leaves part of it at the end of track (RESET_TAU is 20 ns at ss_hot). A staircase that held each level for two periods, run outside signoff at ss_hot, read up to 0.26 mV between the first and second sample of a level, and its second samples gave a third harmonic 5 dB higher than the first. The hold staircase therefore steps between levels of opposite sign, as the tone at bin 61 of 128 does, and the fitted loop gain holds that memory for tones near half the sample rate. At low input frequencies the model keeps the same transfer, so its SFDR there is an estimate. Ron is fitted from boot_switch's schematic while the transistor run uses the extracted core, whose switch has the same devices.
+model_agreement compares like with like. The model testbench runs the sfdr testbench's own deck at the same corner in the same sign-off run (sh_core extracted, tone at bin 61 of 128, six periods skipped) and the model at the same tone and record length, sampled at the same instant (195.5 ns, 95 ns after the p2 edge), with its noise off. The model reads 0.3 to 2.7 dB above the transistors, so it leaves out a share of the distortion. The largest gap is 2.68 dB at tt, 0.32 dB inside the limit. In the transistor record the third harmonic sets the SFDR at every corner. A Python copy of the model's equations, run on a fit of the circuit of revision fd53942 at tt, gave -111.5 dBc from the hold transfer alone and -118.9 dBc from the switch resistance alone, so the model's third harmonic comes mostly from the hold. The held output after a step also depends on the previous sample, because the output short leaves part of it at the end of track (RESET_TAU is 20 ns at ss_hot). A staircase that held each level for two periods, run outside signoff at ss_hot, read up to 0.26 mV between the first and second sample of a level, and its second samples gave a third harmonic 5 dB higher than the first. The hold staircase therefore steps between levels of opposite sign, as the tone at bin 61 of 128 does, and the fitted loop gain holds that memory for tones near half the sample rate. At low input frequencies the model keeps the same transfer, so its SFDR there is an estimate. Ron is fitted from boot_switch's schematic while the transistor run uses the extracted core, whose switch has the same devices.
 
 ### Numerical floor of the sfdr testbench
 
