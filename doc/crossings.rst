@@ -117,6 +117,6 @@ Results
      - 6.2
      - 7.1
 
-Every block works at every crossing. On revision 7f1da8e the CMFB testbench missed its 10 mV recovery criterion at ff_hot_vmin, where the output common mode settled 15.1 mV from vcm from all three starts, a steady offset of the level shift rather than a slow recovery. The replica sink of the bias, which sets vbcm, was then narrowed from 1 to 0.96 µm, which moves the output common mode down by about 7 mV at every corner. ``make checks CHECKS=cmfb_tran`` with that replica gives -2.74, 5.65, -1.20 and 0.73 mV after 10 periods at ss_cold_vmax, ff_hot_vmin, ss_cold_passives_low and ff_cold_passives_high, the same from all three starts, and 0.54, -3.56, -2.65 and 4.85 mV at tt, ss_cold, ss_hot and ff_cold. The table above keeps the figures of revision 7f1da8e.
+Every block works at every crossing. On revision 7f1da8e the CMFB testbench missed its 10 mV recovery criterion at ff_hot_vmin, where the output common mode settled 15.1 mV from vcm from all three starts, a steady offset of the level shift rather than a slow recovery. The replica sink of the bias, which sets vbcm, was then narrowed from 1 to 0.96 µm, which moves the output common mode down by about 7 mV at every corner. ``make checks CHECKS=cmfb_tran`` on revision 7dbf12b, with that replica, gives -2.74, 5.65, -1.20 and 0.73 mV after 10 periods at ss_cold_vmax, ff_hot_vmin, ss_cold_passives_low and ff_cold_passives_high, the same from all three starts, and 0.54, -3.56, -2.65 and 4.85 mV at tt, ss_cold, ss_hot and ff_cold. The table above keeps the figures of revision 7f1da8e.
 
 The OTA's open-loop gain at ff_hot_vmin, 66.9 dB at full swing, is the lowest of the crossings and of the corners. The settling of the OTA's block step is slowest at ff_cold_passives_high (70.1 ns), where the high resistors lower the constant-gm reference current to 9.1 µA. The sampling capacitors have no block testbench of their own and the core testbench runs at the four corners of the limits file only, so the core was not run at the crossings.

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The CMFB drove the first-stage PMOS loads, so the common-mode path from the CMFB node to the outputs inverted twice and the loop latched to a rail in the first hold.
      - breaks function
      - The CMFB node drives the second-stage NMOS sinks (one inversion). The first stage sets its own common mode at its load gates through 500 kΩ res_high_po sense resistors.
-     - The loop testbench fails unless each loop is negative at 1 kHz, crosses unity once and stays below it above the crossing. The common-mode loop, broken at the OTA outputs, has 96.1 to 99.2 degrees of margin at the four corners. ``make cmrecovery CORNER=...`` on revision e7d20b4 starts the whole IP from a 50 mV common-mode offset and from both rails. After 10 periods the output common mode stood 5.8, -1.3, 2.6 and 10.3 mV from vcm at tt, ss_cold, ss_hot and ff_cold, the same from all three starts, so the loop recovers and what remains is the static offset of the CMFB's level shift, 0.3 mV outside the 10 mV criterion at ff_cold. With the replica sink narrowed from 1 to 0.96 µm the same command gives -2.2, -7.3, -5.5 and 3.0 mV, again the same from all three starts.
+     - The loop testbench fails unless each loop is negative at 1 kHz, crosses unity once and stays below it above the crossing. The common-mode loop, broken at the OTA outputs, has 96.1 to 99.2 degrees of margin at the four corners. ``make cmrecovery CORNER=...`` on revision e7d20b4 starts the whole IP from a 50 mV common-mode offset and from both rails. After 10 periods the output common mode stood 5.8, -1.3, 2.6 and 10.3 mV from vcm at tt, ss_cold, ss_hot and ff_cold, the same from all three starts, so the loop recovers and what remains is the static offset of the CMFB's level shift, 0.3 mV outside the 10 mV criterion at ff_cold. With the replica sink narrowed from 1 to 0.96 µm (revision 7dbf12b) the same command gives -2.2, -7.3, -5.5 and 3.0 mV, again the same from all three starts.
    * - R2
      - At ss_cold (1.62 V, -40 C) no plain gate or transmission gate conducts between about 0.7 and 1.05 V, so summing-node, flip and CMFB switches would stall.
      - breaks function at ss_cold

@@ -57,7 +57,7 @@ The extraction added 24 mV of stress at ss_cold in that revision, on the input b
 
 The stress row's figure is the worst peak of the whole 2 µs run from an all-zero start, and at every corner it recurs in steady state after the first microsecond. The worst devices are the input bootstraps' x17 (M13) at the slow corners and M7 of a CMFB booster at tt and ff_cold. The input bootstraps' gate net runs on one metal3 track, which gives it 12.6 fF of wiring in the extraction, about 54 fF in all with the devices' own, and a charge-sharing ratio k of about 0.87 at ff_cold with the MIM low, inside the 55 fF that the plan allows (doc/failures.rst). vr at the sample is 1.062, 1.010, 1.091 and 1.035 V at the four corners, and the reset booster pulls it 0.25 to 0.56 mV below its mean. The loop testbench of revision fd53942 also gave the open-loop gain at vr - 90 mV and vr + 90 mV, 68.4 dB at the least (ss_cold, top of the span), and the inner common-mode loop gain, 0.137 at the most (ss_cold, bottom of the span) against 0.5.
 
-Each block's testbench was run, on revision 7f1da8e with 6.0 pF Miller capacitors, at the four crossings of the specification's ranges (ss at 1.98 V and -40 C, ff at 1.62 V and 85 C, and each process with the opposite passives), as doc/crossings.rst records with every figure. Every block works there. With the replica sink of the bias narrowed to 0.96 µm the CMFB testbench settles within 5.7 mV of vcm at every corner and crossing, and `make cmrecovery` returns the whole IP to within 3.0 mV at ff_cold and 7.3 mV at ss_cold.
+Each block's testbench was run, on revision 7f1da8e with 6.0 pF Miller capacitors, at the four crossings of the specification's ranges (ss at 1.98 V and -40 C, ff at 1.62 V and 85 C, and each process with the opposite passives), as doc/crossings.rst records with every figure. Every block works there. With the replica sink of the bias narrowed to 0.96 µm the CMFB testbench settles within 5.7 mV of vcm at every corner and crossing, and `make cmrecovery` returns the whole IP to within 3.0 mV at ff_cold and 7.3 mV at ss_cold (both from the schematics of revision 7dbf12b).
 
 ## Model
 
