@@ -184,7 +184,7 @@ Once the models configuration simulated sh_core from its extraction, the noise t
 Output common mode 10 to 15 mV high at the fast corners
 -------------------------------------------------------
 
-After 10 periods from every start, the whole IP's output common mode stood 10.3 mV above vcm at ff_cold (``make cmrecovery``) and the CMFB testbench's 15.1 mV above it at the crossing of ff, 1.62 V and 85 C, against a 10 mV criterion, while ss_cold sat at -1.3 mV. The error is the static offset of the switched-capacitor CMFB's level shift, vbcm from a replica of one sink unit, and it moves with process. A replica sink 10% wider (1.1 µm) raised the output common mode by 16 mV at ff_cold and 15 mV at ss_cold, so the replica sink was narrowed by 4% instead, to 0.96 µm. The output common mode after 10 periods is now -2.2 to 3.0 mV at the four corners for the whole IP, and within 5.7 mV at every corner and crossing for the CMFB testbench.
+After 10 periods from every start, the whole IP's output common mode stood 10.3 mV above vcm at ff_cold (``make cmrecovery``) and the CMFB testbench's 15.1 mV above it at the crossing of ff, 1.62 V and 85 C, against a 10 mV criterion, while ss_cold sat at -1.3 mV. The error is the static offset of the switched-capacitor CMFB's level shift, vbcm from a replica of one sink unit, and it moves with process. A replica sink 10% wider (1.1 µm, on revision 9e7acb3) raised the output common mode by 16 mV at ff_cold and 15 mV at ss_cold, so the replica sink was narrowed by 4% instead, to 0.96 µm (revision 7dbf12b). These runs use the schematics of every cell. The output common mode after 10 periods is now -2.2 to 3.0 mV at the four corners for the whole IP, and within 5.7 mV at every corner and crossing for the CMFB testbench.
 
 Track noise of the error budget
 -------------------------------
@@ -194,7 +194,7 @@ The budget's track term was the kT/C of Cs alone, 75 µV at ff_cold and 85 C, ag
 Slew rate read from the hold's first nanosecond
 -----------------------------------------------
 
-The model testbench first took the slew rate as the largest slope of the held output in any hold, 461 V/µs at tt. That slope belongs to the spike of about 70 mV in 0.2 ns when the flip switches close and share the sampled charge with the loads, not to the OTA, whose output then ramps at about 20 V/µs. The fit now reads the ramp from 20% to 60% of the largest holds after their first 2 ns.
+The model testbench first took the slew rate as the largest slope of the held output in any hold, 461 V/µs at tt in a run of the fit on the circuit of revision fd53942. That slope belongs to the spike of about 70 mV in 0.2 ns when the flip switches close and share the sampled charge with the loads, not to the OTA, whose output then ramps at about 20 V/µs. The fit now reads the ramp from 20% to 60% of the largest holds after their first 2 ns.
 
 Model noise stuck at one value
 ------------------------------
@@ -204,12 +204,12 @@ Every hold of the first model record carried the same 0.68 mV of noise. The harn
 Switch resistance fit below zero
 --------------------------------
 
-With the planted bootstrap fault the input switch's resistance runs from 0.4 to 17 kΩ over the input range, and the fourth-order polynomial that the model first used for Ron fell below zero between 0.55 and 1.25 V, so the model build refused it and the model testbench failed instead of reporting the fault. Ron is now RON_0 times the exponential of a fourth-order polynomial, fitted to ln Ron, which is positive for any coefficients and fits the healthy switch as closely (9.4 mΩ against 9.3 mΩ worst residual at tt).
+With the planted bootstrap fault the input switch's resistance runs from 0.4 to 17 kΩ over the input range, and the fourth-order polynomial that the model first used for Ron fell below zero between 0.55 and 1.25 V, so the model build refused it and the model testbench failed instead of reporting the fault. Ron is now RON_0 times the exponential of a fourth-order polynomial, fitted to ln Ron, which is positive for any coefficients and fits the healthy switch as closely (9.4 mΩ against 9.3 mΩ worst residual on the switch testbench's record at tt of revision e507f74).
 
 Input bootstrap gate node over its allowance
 --------------------------------------------
 
-The plan allows the input bootstraps' gate node 55 fF in all, so that the charge-sharing ratio k stays at 0.86 or more with the MIM low. The extracted core carried about 62 fF, 41 fF of the devices' own and 21.4 fF of wiring, so k was 0.85 at ff_cold. The gate net ran on two metal3 tracks, one in each routing channel of the bootstrap cell, each between two other tracks. Spacing the tracks one pitch from their neighbours took only 1.8 fF off (19.7 fF). The gate net now has a single track in the lower channel, and the drains of M7 and M8 drop to it, which brings the wiring to 12.6 fF (sum of the extraction's capacitances on xbootp_gate), the node to about 54 fF and k to about 0.87. The core still passes DRC and LVS, its own SFDR is 73.0 to 76.8 dB, and the bootstrap stress testbench reads 88.6 mV at ss_cold.
+The plan allows the input bootstraps' gate node 55 fF in all, so that the charge-sharing ratio k stays at 0.86 or more with the MIM low. The extracted core carried about 62 fF, 41 fF of the devices' own and 21.4 fF of wiring, so k was 0.85 at ff_cold. The gate net ran on two metal3 tracks, one in each routing channel of the bootstrap cell, each between two other tracks. Spacing the tracks one pitch from their neighbours took only 1.8 fF off (19.7 fF). The gate net now has a single track in the lower channel, and the drains of M7 and M8 drop to it, which brings the wiring to 12.6 fF (sum of the extraction's capacitances on xbootp_gate), the node to about 54 fF and k to about 0.87. The core still passes DRC and LVS, its own SFDR is 73.0 to 76.8 dB, and the bootstrap stress testbench reads 88.6 mV at ss_cold (sign-off run of revision 43014c8, core extracted).
 
 Noise operating point at ss_cold and -40 C
 ------------------------------------------

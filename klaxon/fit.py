@@ -39,7 +39,9 @@ RESIDUE_FLOOR = 1e-7
 # the specification states the noise at 85 C at every corner
 NOISE_TEMPERATURE = 85
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such vector",
+# ngspice only warns of the last three, and goes on with a false condition, a clipped value or no .ic
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such vector|"
+                    r"^warning from checkvalid|^warning: (upper|lower) limit|ic on non-existent node",
                     re.IGNORECASE | re.MULTILINE)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
@@ -258,7 +260,8 @@ def fit(folder, header, netlist):
     inputs, ohms = switch_resistance(read_wrdata(place / "switch.txt"), levels)
     order = np.argsort(inputs)
     with open(folder / "ron.txt", "w") as table:
-        table.write("# input switch on-resistance in track, boot_switch from its schematic: vin_v ron_p_ohm ron_n_ohm\n")
+        table.write("# input switch on-resistance in track, one boot_switch from its schematic, whose values both sides "
+                    "take: vin_v ron_p_ohm ron_n_ohm\n")
         for vin, resistance in zip(inputs[order], ohms[order]):
             table.write(f"{vin:.6f} {resistance:.6f} {resistance:.6f}\n")
     # Ron = RON_0 exp(RON_1 x + ... + RON_4 x^4), which stays positive for a switch that nearly turns off

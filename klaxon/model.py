@@ -28,7 +28,6 @@ POSITIVE = ("SAMPLING_CAP", "CROSSOVER", "SECOND_POLE", "SLEW_RATE", "RESET_TAU"
 # text a parameter file may carry beside its values
 ABOUT = "about"
 
-# each side's input over the full scale and the whole input common-mode range
 # every clock edge and the sample lie on this grid
 EDGE_GRID = 0.5e-9
 SKIP = 6

@@ -216,6 +216,10 @@ def switch_resistance(runs, out, revision):
 
     figure, axis = plt.subplots(figsize=(WIDTH, 3.8))
     for corner, (data, _) in curves.items():
+        # the fit measures one boot_switch, so both columns are the same and one line is drawn
+        if np.array_equal(data[:, 1], data[:, 2]):
+            axis.plot(data[:, 0], data[:, 1], color=COLOURS[corner], linewidth=1.2, label=f"{corner}, both sides")
+            continue
         axis.plot(data[:, 0], data[:, 1], color=COLOURS[corner], linewidth=1.2, label=f"{corner}, vinp side")
         axis.plot(data[:, 0], data[:, 2], color=COLOURS[corner], linewidth=1.2, linestyle="--", label=f"{corner}, vinn side")
     axis.set_xlabel("input voltage (V)")

@@ -161,3 +161,14 @@ def test_assemble_sets_a_temperature_after_the_header(tmp_path):
     lines = fit.assemble(deck, run, run / "header.spice", netlist, temperature=85).read_text().splitlines()
     assert lines.index(".temp 85") > lines.index(f".include {run / 'header.spice'}")
     assert ".temp" not in fit.assemble(deck, run, run / "header.spice", netlist).read_text()
+
+
+@pytest.mark.parametrize("line", ["Warning: IC on non-existent node xdut.topq",
+                                  "Warning from checkvalid: upper limit exceeded",
+                                  "Error: the hold operating point is 30 mV away from the transient at 195 ns"])
+def test_simulator_warnings_that_void_a_run(line):
+    assert fit.ERRORS.search(f"Circuit: deck\n{line}\nNote: Simulation executed\n")
+
+
+def test_a_clean_log_has_no_error():
+    assert not fit.ERRORS.search("Circuit: deck\nWarning: redefinition of .subckt boot_switch, ignored\nNote: done\n")

@@ -69,7 +69,7 @@ model/ holds a real-number SystemVerilog model of the whole sample-and-hold for 
 | Sample | vs = vcp - vcn when p1e falls |
 | Hold, while p2 is high | du/dt = clamp(ωi (vs - vo) - ωi u / T(vo), ±SLEW_RATE), dvo/dt = ω2 (u - vo), 1/T(vo) = INVERSE_GAIN_0 + ... + INVERSE_GAIN_4 vo⁴ |
 | Reset, while p1e is high | u and vo decay with RESET_TAU |
-| Output | vo + OFFSET + a Gaussian sample of NOISE_RMS drawn at each hold + SUPPLY_GAIN (vdd - SUPPLY_NOMINAL) |
+| Output | vo + SUPPLY_GAIN (vdd - SUPPLY_NOMINAL), plus OFFSET and a Gaussian sample of NOISE_RMS drawn at each hold while p2 is high |
 
 ω2 is 2π SECOND_POLE and ωi is 2π CROSSOVER (1 + (CROSSOVER / SECOND_POLE)²)^½, so that the loop gain crosses unity at CROSSOVER. In steady state vo = vs T / (1 + T).
 
@@ -77,7 +77,7 @@ No parameter value is written in the model or committed. The model testbench (be
 
 | Parameter | Testbench | Fit |
 |---|---|---|
-| RON_P_k, RON_N_k | benches/model/switch.sp: boot_switch from its schematic, its input on a staircase of 25 levels from 0.6 to 1.2 V, 20 µA drawn in track | ln Ron against input, fourth order, read 2 ns before p1e falls |
+| RON_P_k, RON_N_k | benches/model/switch.sp: one boot_switch from its schematic, whose fit both sides take, its input on a staircase of 25 levels from 0.6 to 1.2 V, 20 µA drawn in track | ln Ron against input, fourth order, read 2 ns before p1e falls |
 | SAMPLING_CAP | the same deck, one side of sample_caps with its bottom plate ramped by 0.6 V in 100 ns | current times time over voltage |
 | OFFSET, INVERSE_GAIN_k | benches/model/hold.sp: the whole IP, sh_core extracted, on a staircase of 25 input levels, each after one of the other sign as a tone near half the sample rate steps | held output at 195.5 ns, 1/T = vs / vo - 1 fitted against vo, fourth order |
 | SLEW_RATE | the same run | the output's ramp from 20% to 60% of the largest holds, after their first 2 ns, which hold the flip switches' charge-sharing spike |
@@ -104,7 +104,7 @@ The model's fitted figures of the sign-off run of revision 43014c8:
 
 SUPPLY_GAIN reads below 1e-12 at every corner, because without mismatch the two halves of the hold operating point are equal, so the model carries no supply spur. The spur testbench's mismatch samples carry it instead.
 
-model_agreement compares like with like. The model testbench runs the sfdr testbench's own deck at the same corner in the same sign-off run (sh_core extracted, tone at bin 61 of 128, six periods skipped) and the model at the same tone and record length, sampled at the same instant (195.5 ns, 95 ns after the p2 edge), with its noise off. The model reads 0.3 to 2.7 dB above the transistors, so it leaves out a share of the distortion. The largest gap is 2.68 dB at tt, 0.32 dB inside the limit. In the transistor record the third harmonic sets the SFDR at every corner. A Python copy of the model's equations, run on a fit of the circuit of revision fd53942 at tt, gave -111.5 dBc from the hold transfer alone and -118.9 dBc from the switch resistance alone, so the model's third harmonic comes mostly from the hold. The held output after a step also depends on the previous sample, because the output short leaves part of it at the end of track (RESET_TAU is 20 ns at ss_hot). A staircase that held each level for two periods, run outside signoff at ss_hot, read up to 0.26 mV between the first and second sample of a level, and its second samples gave a third harmonic 5 dB higher than the first. The hold staircase therefore steps between levels of opposite sign, as the tone at bin 61 of 128 does, and the fitted loop gain holds that memory for tones near half the sample rate. At low input frequencies the model keeps the same transfer, so its SFDR there is an estimate. Ron is fitted from boot_switch's schematic while the transistor run uses the extracted core, whose switch has the same devices.
+model_agreement compares like with like. The model testbench runs the sfdr testbench's own deck at the same corner in the same sign-off run (sh_core extracted, tone at bin 61 of 128, six periods skipped) and the model at the same tone and record length, sampled at the same instant (195.5 ns, 95 ns after the p2 edge), with its noise off. The model reads 0.3 to 2.7 dB above the transistors, so it leaves out a share of the distortion. The largest gap is 2.68 dB at tt, 0.32 dB inside the limit. In the transistor record the third harmonic sets the SFDR at every corner. A Python copy of the model's equations, run on a fit of the circuit of revision fd53942 at tt, gave -111.5 dBc from the hold transfer alone and -118.9 dBc from the switch resistance alone, so the model's third harmonic comes mostly from the hold. The held output after a step also depends on the previous sample, because the output short leaves part of it at the end of track (RESET_TAU is 20 ns at ss_hot). A staircase that held each level for two periods, run outside signoff at ss_hot on the circuit of revision fd53942, read up to 0.26 mV between the first and second sample of a level, and its second samples gave a third harmonic 5 dB higher than the first. The hold staircase therefore steps between levels of opposite sign, as the tone at bin 61 of 128 does, and the fitted loop gain holds that memory for tones near half the sample rate. At low input frequencies the model keeps the same transfer, so its SFDR there is an estimate. Ron is fitted from boot_switch's schematic while the transistor run uses the extracted core, whose switch has the same devices.
 
 ### Numerical floor of the sfdr testbench
 

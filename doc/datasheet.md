@@ -148,7 +148,7 @@ Slowest full-scale hold edge at tt with the ± 0.6 mV band, drawn by `python3 -m
 
 ![Switch resistance](switch_resistance.png)
 
-On-resistance of the input switches against input voltage at the four corners, drawn by `python3 -m klaxon.plots` from the model runs of revision 43014c8, with the resistance from boot_switch's schematic.
+On-resistance of the input switches against input voltage at the four corners, drawn by `python3 -m klaxon.plots` from the model runs of revision 43014c8, with the resistance from one boot_switch's schematic, which both sides take, so one line is drawn a corner.
 
 ![Bootstrap stress](stress.png)
 
