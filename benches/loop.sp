@@ -74,12 +74,12 @@ bspan_cmfb spancmfb 0 v = v(nspan_cslow)
 vg_pair ng_pair 0 dc 0 ac 1
 vd_pair nd_pair 0 0
 vb_pair nb_pair 0 0
-xpair_alone nd_pair ng_pair 0 nb_pair sky130_fd_pr__nfet_01v8 w=98 l=0.9 nf=7
+xpair_alone nd_pair ng_pair 0 nb_pair sky130_fd_pr__nfet_01v8 w=154 l=0.9 nf=11
 hpair_noise nsid_pair 0 vd_pair 1
 vg_load ng_load 0 dc 0 ac 1
 vd_load nd_load 0 0
 vb_load nb_load 0 0
-xload_alone nd_load ng_load 0 nb_load sky130_fd_pr__pfet_01v8 w=98 l=0.25 nf=7
+xload_alone nd_load ng_load 0 nb_load sky130_fd_pr__pfet_01v8 w=154 l=0.25 nf=11
 hload_noise nsid_load 0 vd_load 1
 vg_second ng_second 0 dc 0 ac 1
 vd_second nd_second 0 0
@@ -93,9 +93,11 @@ xsink_alone nd_sink ng_sink 0 nb_sink sky130_fd_pr__nfet_01v8 w=20 l=1.5 nf=20
 hsink_noise nsid_sink 0 vd_sink 1
 
 * starting guesses, the bias's among them, and more iterations for the operating points, which at
-* ss_cold otherwise fall back to a transient operating point with the clocks at their time-zero levels
+* ss_cold otherwise fall back to a transient operating point with the clocks at their time-zero levels;
+* the open-loop copy gets no guess at its first-stage outputs, which move from 0.55 V at ss_cold to
+* 0.94 V at ff_cold and, guessed at 0.55 V, left its operating point at ff_cold unsolved
 .nodeset v(voutp)=0.9 v(voutn)=0.9 v(otaoutp)=0.9 v(otaoutn)=0.9 v(xota.x1n)=0.55 v(xota.x1p)=0.55
-.nodeset v(spanoutp)=0.9 v(spanoutn)=0.9 v(xspan.x1n)=0.55 v(xspan.x1p)=0.55 v(spancmfb)=0.92 v(cmfb)=0.92
+.nodeset v(spanoutp)=0.9 v(spanoutn)=0.9 v(spancmfb)=0.92 v(cmfb)=0.92
 .nodeset v(nbias)=0.71 v(ncas)=0.83 v(pcas)=0.37 v(vr)=1.01 v(vrb)=1.0 v(vbcm)=0.93 v(xbias.pbias)=0.45
 .nodeset v(xbias.src)=0.048 v(xbias.casrc)=0.106 v(xbias.vrsrc)=0.274 v(xbias.vrbsrc)=0.264 v(xbias.reptail)=0.108
 .nodeset v(xbias.rep1)=0.544

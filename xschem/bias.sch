@@ -49,15 +49,15 @@ C {lab_pin.sym} 340 0 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 30 0 1 {name=l8 sig_type=std_logic lab=src}
 T {k = 4} 360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=R1
-W=1
-L=16
+W=1.41
+L=23.01
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 640 -30 0 1 {name=l9 sig_type=std_logic lab=src}
 C {lab_pin.sym} 640 30 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {sets gm = 1/r} 680 40 0 0 0.2 0.2 {}
+T {sets gm = 1/r; every resistor 1.41 wide, a width the kit draws} 680 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M3
 W=40
 L=1
@@ -185,8 +185,8 @@ C {lab_pin.sym} 1300 220 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 250 0 1 {name=l39 sig_type=std_logic lab=casrc}
 T {tail cascode unit} 1320 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R2
-W=1
-L=37
+W=1.41
+L=52.63
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -231,8 +231,8 @@ C {lab_pin.sym} 660 440 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 470 0 1 {name=l50 sig_type=std_logic lab=vrsrc}
 T {input pair units} 680 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 440 0 0 {name=R3
-W=1
-L=32
+W=1.41
+L=45.57
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -280,8 +280,8 @@ C {lab_pin.sym} 300 660 0 0 {name=l61 sig_type=std_logic lab=vrb}
 C {lab_pin.sym} 340 660 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 690 0 1 {name=l63 sig_type=std_logic lab=vrbsrc}
 C {sky130_fd_pr/res_high_po.sym} 640 660 0 0 {name=R4
-W=1
-L=95
+W=1.41
+L=134.43
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -293,8 +293,8 @@ C {lab_pin.sym} 960 630 0 1 {name=l67 sig_type=std_logic lab=vrb}
 C {lab_pin.sym} 960 690 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {vrb decoupling} 1000 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1280 660 0 0 {name=R5
-W=1
-L=72
+W=1.41
+L=101.99
 model=res_high_po
 spiceprefix=X
 mult=1}
