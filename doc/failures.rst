@@ -215,3 +215,23 @@ Noise operating point at ss_cold and -40 C
 ------------------------------------------
 
 The model testbench first ran the noise testbench at each corner's own temperature. At ss_cold and -40 C its hold operating point came out 2266 mV away from the transient at 195 ns, which its guard refuses, so the whole model testbench failed there in a sign-off run (revision 07d56d4). The noise row itself runs at 85 C at every corner. The model testbench now takes the noise, and the supply coupling from the same deck, at 85 C as well, as the specification states the noise.
+
+Noise margin from the Miller capacitors alone
+---------------------------------------------
+
+After the re-size to the kit's cells (30 µm Miller units, Rz on the 5.73 µm width) the noise row still read 150.9 µV at ff, 1.62 V and 85 C. Raising the Miller capacitance to 7.3 pF a side with the tail unchanged brought it to 145.8 µV, but the settling at ss_cold rose to 80.5 ns, over its 80 ns limit, because the slew into the larger Cc took longer. A Miller capacitance of 9.2 pF gave 94.6 ns. The tail now grows with the pair (22 units of the reference, pair and loads 11 units), which keeps the slew rate and raises gm1, and a 1.5 pF MIM load on each output lowers the second stage's noise bandwidth. With four 30 µm units a side (7.4 pF) the row reads 134.8 µV and the settling at ss_cold 51.7 ns (schematics of revision 7418a91, `signoff sim` at ff_cold and ss_cold).
+
+Rz away from 300 Ω
+------------------
+
+With 7.4 pF of Miller capacitance the hold noise was lowest with Rz near 300 Ω (5.73/4.2). A smaller Rz left the zero low in frequency and the loop peaked, and 500 to 800 Ω raised the noise again through Rz's own thermal noise, which reaches the output through the second stage's band.
+
+Long sinks out of headroom at ss_hot
+------------------------------------
+
+Sinks 3 µm long (twenty 1/3 units, with the CMFB replica as long) lowered gm8 against gm6 and took the noise to 135.1 µV, but at ss_hot they needed 1.2 V of gate drive, the CMFB ran out of range and the settling took 116 ns. The output common mode in hold also moved 24 mV from vcm at tt. The sinks stay 1.5 µm long, and the output load carries the second stage's share instead.
+
+Open-loop copy without a solution at ff_cold
+--------------------------------------------
+
+With the larger first stage the loop testbench's open-loop copy of the OTA found no operating point at ff_cold with its inputs at vr + 90 mV, and ngspice fell back to a transient operating point, which the post refuses. Its first-stage outputs were guessed at 0.55 V, their level at ss_cold, while at ff_cold they sit at 0.94 V. The copy now gets no guess at those nodes, and the loop testbench solves at all four corners.
