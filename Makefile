@@ -45,7 +45,7 @@ CORNER_DIR = build/cells/$(CORNER)
 COMBINED = $(PDK_ROOT)/sky130A/libs.tech/combined
 
 CHECKS = switches_ron boot_switch_stress ota_loop ota_step ota_noise bias_startup cmfb_tran
-.PHONY: checks switches cmrecovery corner
+.PHONY: checks switches boosters cmrecovery corner
 
 corner:
 	@mkdir -p $(CORNER_DIR)
@@ -59,6 +59,9 @@ corner:
 
 switches: netlists corner
 	cd $(CORNER_DIR) && ngspice -b $(CURDIR)/benches/cells/switches_ron.sp 2>&1 | grep -v '^$$'
+
+boosters: netlists corner
+	cd $(CORNER_DIR) && ngspice -b $(CURDIR)/benches/cells/booster_k.sp 2>&1 | grep -E '^(line|reset|short|track|hold|k_)|rror'
 
 cmrecovery: netlists corner
 	cd $(CORNER_DIR) && ngspice -b $(CURDIR)/benches/checks/cm_recovery.sp 2>&1 | grep -E 'output common|rror'

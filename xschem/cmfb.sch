@@ -38,7 +38,7 @@ C {lab_pin.sym} -100 870 0 0 {name=l11 sig_type=std_logic lab=p1e}
 C {lab_pin.sym} -100 890 0 0 {name=l12 sig_type=std_logic lab=p1eb}
 C {lab_pin.sym} -100 910 0 0 {name=l13 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -100 930 0 0 {name=l14 sig_type=std_logic lab=g1}
-T {track line, c3_width 11 for k = 0.81: the cmfb node starts near 0.5 V} 60 940 0 0 0.2 0.2 {}
+T {track line, c3_width 9.5 for k = 0.73 at ss_cold: the cmfb node starts near 0.5 V} 60 940 0 0 0.2 0.2 {}
 C {gate_booster.sym} 320 0 0 0 {name=x2 c3_width=11}
 C {lab_pin.sym} 220 -50 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -30 0 0 {name=l16 sig_type=std_logic lab=vss}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 220 -10 0 0 {name=l17 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 220 10 0 0 {name=l18 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 220 30 0 0 {name=l19 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 220 50 0 0 {name=l20 sig_type=std_logic lab=g2}
-T {hold line, c3_width 11 like the track line} 380 60 0 0 0.2 0.2 {}
+T {hold line, c3_width 11 for k = 0.79 at ss_cold} 380 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=M1
 W=0.5
 L=0.15

@@ -114,7 +114,8 @@ N 1120 60 1140 60 {lab=vss}
 C {devices/lab_pin.sym} 1140 60 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {output short} 1060 122 0 0 0.2 0.2 {}
 T {output short on p1e, gate boosted on vcm} -200 240 0 0 0.3 0.3 {}
-C {gate_booster.sym} 0 360 0 0 {name=xshort}
+T {c3_width 13 for 6 um of gate: k = 0.86 at ss_cold, under 1 - 0.2 V / vdd} -200 440 0 0 0.2 0.2 {}
+C {gate_booster.sym} 0 360 0 0 {name=xshort c3_width=13}
 N -100 310 -130 310 {lab=vdd}
 C {devices/lab_pin.sym} -130 310 0 0 {name=l44 sig_type=std_logic lab=vdd}
 N -100 330 -130 330 {lab=vss}

@@ -276,6 +276,6 @@ C {devices/lab_pin.sym} 1850 170 0 1 {name=l67 sig_type=std_logic lab=clkb}
 N 1850 250 1850 270 {lab=vss}
 C {devices/lab_pin.sym} 1850 270 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {k = C3 / (C3 + gate line), set by c3_width} 1340 360 0 0 0.2 0.2 {}
-T {c3_width = 15: the three reset switches of flip_switches, 26 um of gate, k = 0.85} 1340 380 0 0 0.2 0.2 {}
+T {c3_width = 15: the two summing-node resets of flip_switches, 20 um of gate, k = 0.85 at ss_cold} 1340 380 0 0 0.2 0.2 {}
 T {a light line gets a smaller C3, since a load on the line would pull cbot below vss} 1340 400 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 1340 440 0 0 {name=default_width only_toplevel=false value=".param c3_width=15"}
