@@ -75,7 +75,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/sh_core.gds build/lvs/sh_core.spice
 
-build/layout/sh_core.gds: layout/sh_core.tcl layout/devices.tcl layout/boot_switch.tcl
+build/layout/sh_core.gds: layout/sh_core.tcl layout/devices.tcl layout/bootstrap.tcl layout/boot_switch.tcl
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sh_core.tcl < /dev/null > build/magic.log 2>&1 || (tail -n 20 build/magic.log; exit 1)
 	@test -s $@
