@@ -3,15 +3,20 @@
 # the gate net has one track, in the lower channel beside vdd and away from pgate and
 # the clock complement, which fall at turn-on and would pull the gate below vss; the
 # drains on it drop there, since a second track in the upper channel doubled its wiring
-# capacitance
+# capacitance. pgate has one short track, the lowest of the upper channel, and M8 reaches
+# it through its upper gate contact: each fF of pgate to ground slows M8 at both edges and
+# added about 14 mV of stress at ss_cold, which pgate's old tracks in both channels pushed
+# past the limit on the flip switches
 # fingers: name kind width length left right gate tie
 # battery: size of C3, the finger it sits over and the finger whose column takes its top plate
 # outer: net and channel of each port drop at the outer end; exit: net and channel run out
-# to the inner end; fills the caller's track (y of each net and channel) and port (x of each drop)
+# to the inner end; fills the caller's track (y of each net and channel), port (x of each drop)
+# and span (x at either end of each track)
 proc draw_bootstrap {fingers top_nets bottom_nets battery outer exit} {
-    upvar 1 track track port port
+    upvar 1 track track port port span span
     array unset track
     array unset port
+    array unset span
 
     # row
     set x 0.0
@@ -41,11 +46,13 @@ proc draw_bootstrap {fingers top_nets bottom_nets battery outer exit} {
         draw_wire metal1 0.26 [dict get $device source] $y $strap $y
         lappend drops $strap $y $right
 
-        lappend gates [dict get $device x] [dict get $device gate] $gate
-
-        # the unused upper gate contact is below the metal1 minimum area on its own
         set upper [expr {2 * $y - [dict get $device gate]}]
-        draw_box metal1 [expr {[dict get $device x] - 0.145}] [expr {$upper - 0.13}] [expr {[dict get $device x] + 0.145}] [expr {$upper + 0.19}]
+        lappend gates [dict get $device x] [dict get $device gate] $upper $gate
+
+        # both gate contacts get the metal1 minimum area, which the unused one lacks on its own
+        foreach {contact below above} [list $upper -0.13 0.19 [dict get $device gate] -0.19 0.13] {
+            draw_box metal1 [expr {[dict get $device x] - 0.145}] [expr {$contact + $below}] [expr {[dict get $device x] + 0.145}] [expr {$contact + $above}]
+        }
         set x [expr {[dict get $device right] + $gap}]
     }
     set rowend [expr {$x - $gap}]
@@ -68,16 +75,25 @@ proc draw_bootstrap {fingers top_nets bottom_nets battery outer exit} {
     }
     set channelbottom $track([lindex $bottom_nets end],bottom)
 
+    # a net with a track in the upper channel takes its drains there; a gate whose net has none
+    # in the lower channel is reached from above
     foreach {x y net} $drops {
-        set side [expr {$net eq "gate" ? "bottom" : "top"}]
+        set side [expr {[info exists track($net,top)] ? "top" : "bottom"}]
         drop_to_track $x $y $track($net,$side) via1
         lappend reach($net,$side) $x
     }
-    foreach {x y net} $gates {
-        draw_wire metal1 0.26 $x $y $x $track($net,bottom)
-        draw_via via1 $x $track($net,bottom)
-        draw_via via2 $x $track($net,bottom)
-        lappend reach($net,bottom) $x
+    foreach {x lower upper net} $gates {
+        if {[info exists track($net,bottom)]} {
+            set y $lower
+            set side bottom
+        } else {
+            set y $upper
+            set side top
+        }
+        draw_wire metal1 0.26 $x $y $x $track($net,$side)
+        draw_via via1 $x $track($net,$side)
+        draw_via via2 $x $track($net,$side)
+        lappend reach($net,$side) $x
     }
 
     # battery capacitor above the tracks
@@ -92,8 +108,8 @@ proc draw_bootstrap {fingers top_nets bottom_nets battery outer exit} {
     drop_to_track $strap $island $track(ctop,top)
     lappend reach(ctop,top) $strap
 
-    # clock doubler capacitors below the gate tracks
-    foreach {cap top bottom under} {c1 boost_on clk m12a c2 boostb clkb m5} {
+    # clock doubler capacitors below the gate tracks, under fingers whose drains all rise
+    foreach {cap top bottom under} {c1 boost_on clk m12a c2 boostb clkb m12c} {
         set unit [dict get $devices $under]
         set cx [dict get $unit x]
         set cy [expr {$channelbottom - 3.5 - 2.25}]
@@ -127,23 +143,14 @@ proc draw_bootstrap {fingers top_nets bottom_nets battery outer exit} {
         set port($net) $x
         set x [expr {$x - $pitch}]
     }
-    set x [expr {$rowend + 1.2}]
-    set x [expr {$x + $pitch}]
-    foreach net {pgate} {
-        draw_wire metal2 0.2 $x $track($net,top) $x $track($net,bottom)
-        draw_via via2 $x $track($net,top)
-        draw_via via2 $x $track($net,bottom)
-        lappend reach($net,top) $x
-        lappend reach($net,bottom) $x
-        set x [expr {$x + $pitch}]
-    }
-    set cellright $x
+    set cellright [expr {$rowend + 2.0}]
     lassign $exit net side
     lappend reach($net,$side) $cellright
 
     foreach name [array names reach] {
         lassign [split $name ,] net side
         set xs [lsort -real $reach($name)]
+        set span($name) [list [lindex $xs 0] [lindex $xs end]]
         draw_wire metal3 0.4 [expr {[lindex $xs 0] - 0.2}] $track($net,$side) [expr {[lindex $xs end] + 0.2}] $track($net,$side)
     }
 }
