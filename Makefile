@@ -73,10 +73,10 @@ checks: netlists corner
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 
-layout: build/layout/sh_core.gds build/lvs/sh_core.spice
+layout: build/layout/sh_core.gds build/lvs/sh_core.spice build/layout/flip_switches.gds build/lvs/flip_switches.spice
 
 build/layout/sh_core.gds: layout/sh_core.tcl layout/devices.tcl layout/bootstrap.tcl layout/boot_switch.tcl
-	rm -rf build/layout
+	rm -f build/layout/sh_core.gds build/layout/sh_core.mag build/layout/boot_switch.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sh_core.tcl < /dev/null > build/magic.log 2>&1 || (tail -n 20 build/magic.log; exit 1)
 	@test -s $@
 
@@ -84,6 +84,16 @@ build/layout/sh_core.gds: layout/sh_core.tcl layout/devices.tcl layout/bootstrap
 build/lvs/sh_core.spice: spice/sh_core.spice build/xschem/boot_switch.spice build/xschem/sample_caps.spice
 	@mkdir -p build/lvs
 	cat build/xschem/boot_switch.spice build/xschem/sample_caps.spice spice/sh_core.spice | grep -v '^cwire_' > $@
+
+build/layout/flip_switches.gds: layout/flip_switches.tcl layout/devices.tcl layout/bootstrap.tcl layout/boot_switch.tcl layout/gate_booster.tcl
+	rm -rf build/layout/flip_switches $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/flip_switches.tcl < /dev/null > build/magic_flip_switches.log 2>&1 || (tail -n 20 build/magic_flip_switches.log; exit 1)
+	@test -s $@
+
+# each gate booster of the schematic becomes the cell of its own battery size, as drawn
+build/lvs/flip_switches.spice: build/xschem/flip_switches.spice klaxon/lvs.py
+	@mkdir -p build/lvs
+	$(PYTHON) -m klaxon.lvs $< > $@
 
 # each block's shortest testbench at the crossings of the specification's ranges
 CROSSINGS = ss_cold_vmax ff_hot_vmin ss_cold_passives_low ff_cold_passives_high
