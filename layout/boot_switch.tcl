@@ -29,7 +29,7 @@ set fingers {
 
 # C3 over m11 and m13, the output run out to the inner end for the capacitor it feeds;
 # pgate's devices side by side next to M8
-draw_bootstrap $fingers {pgate cbot vss in out ctop vdd gdis boost_on boostb} {gate vdd clkb clk boost_on boostb} \
+draw_bootstrap $fingers {pgate cbot vss in out ctop vdd gdis} {gate vdd boostb clkb clk boost_on} \
     {14 m11b m11a} {vdd bottom vss top in top clk bottom clkb bottom} {out top}
 
 save boot_switch

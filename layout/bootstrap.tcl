@@ -4,9 +4,10 @@
 # the clock complement, which fall at turn-on and would pull the gate below vss; the
 # drains on it drop there, since a second track in the upper channel doubled its wiring
 # capacitance. pgate has one short track, the lowest of the upper channel, and M8 reaches
-# it through its upper gate contact: each fF of pgate to ground slows M8 at both edges and
-# added about 14 mV of stress at ss_cold, which pgate's old tracks in both channels pushed
-# past the limit on the flip switches
+# it through its upper gate contact: pgate's wiring to ground slows M8 at both edges, about
+# 14 mV of stress at ss_cold for each fF. The doubler's nodes keep to the lower channel,
+# each beside the clock that pumps it, since joins to the upper channel took about a fifth
+# of the pump's swing and slowed the first charge of C3 after start-up
 # fingers: name kind width length left right gate tie
 # battery: size of C3, the finger it sits over and the finger whose column takes its top plate
 # outer: net and channel of each port drop at the outer end; exit: net and channel run out
@@ -128,7 +129,10 @@ proc draw_bootstrap {fingers top_nets bottom_nets battery outer exit} {
 
     # joins between the channels and ports at the outer end
     set x -1.2
-    foreach net {vdd boost_on boostb} {
+    foreach net $top_nets {
+        if {$net ni $bottom_nets} {
+            continue
+        }
         draw_wire metal2 0.2 $x $track($net,top) $x $track($net,bottom)
         draw_via via2 $x $track($net,top)
         draw_via via2 $x $track($net,bottom)

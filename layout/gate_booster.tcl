@@ -32,7 +32,7 @@ proc draw_gate_booster {width} {
 
     # C3 over m7 and m5, the gate line run out to the inner end; pgate's devices side by side
     # next to M8
-    draw_bootstrap $fingers {pgate cbot vss ref ctop vdd gdis boost_on boostb} {gate vdd clkb clk boost_on boostb} \
+    draw_bootstrap $fingers {pgate cbot vss ref ctop vdd gdis} {gate vdd boostb clkb clk boost_on} \
         [list $width m7b m7a] {vdd bottom vss top ref top clk bottom clkb bottom} {gate bottom}
     save $cell
     return $cell
