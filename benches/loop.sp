@@ -50,8 +50,17 @@ vgaten_dc ngaten 0 {gaten_dc}
 rtopp_dc ntopp topp 1g noisy=0
 rtopn_dc ntopn topn 1g noisy=0
 rcmfb_dc ncmfb cmfb 100g noisy=0
-rgatep_dc ngatep xflip.xflipp.gate 100k noisy=0
-rgaten_dc ngaten xflip.xflipn.gate 100k noisy=0
+rgatep_dc ngatep xflip.xflipp_gate 100k noisy=0
+rgaten_dc ngaten xflip.xflipn_gate 100k noisy=0
+
+* M11 of the p side's flip switch as its schematic gives it, alone at the drawn switch's own gate,
+* drain and source voltages, since the extraction renumbers the drawn devices; 1/gds is r_flip
+bflip_d nflip_d 0 v = v(botp)
+bflip_g nflip_g 0 v = v(xflip.xflipp_gate)
+bflip_s nflip_s 0 v = v(voutp)
+xflip_alone nflip_d nflip_g nflip_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * open-loop copy of the OTA on the same bias, inputs at vr plus span, outputs held at vcm below 1 mHz
 .param span=0 dm_a=0 cm_a=0
@@ -112,9 +121,13 @@ meas tran v_vr find v(vr) at=1995n
 set v_vr = "$&v_vr"
 meas tran v_cmfb find v(cmfb) at=1995n
 set v_cmfb = "$&v_cmfb"
-meas tran v_gatep find v(xflip.xflipp.gate) at=1995n
+meas tran v_gatep_track find v(xflip.xflipp_gate) at=1890n
+if v_gatep_track > 1
+  echo "Error: the flip switch gate reads $&v_gatep_track V in track, not discharged, so the deck does not reach it"
+end
+meas tran v_gatep find v(xflip.xflipp_gate) at=1995n
 set v_gatep = "$&v_gatep"
-meas tran v_gaten find v(xflip.xflipn.gate) at=1995n
+meas tran v_gaten find v(xflip.xflipn_gate) at=1995n
 set v_gaten = "$&v_gaten"
 meas tran v_outp find v(voutp) at=1995n
 set v_outp = "$&v_outp"
@@ -169,7 +182,7 @@ let next = abs(v(xota.x1p) - $v_x1p)
 if next > drift
   let drift = next
 end
-let next = abs(v(xflip.xflipp.gate) - $v_gatep)
+let next = abs(v(xflip.xflipp_gate) - $v_gatep)
 if next > drift
   let drift = next
 end
@@ -192,7 +205,7 @@ let gm_second = @m.xota.xm6.msky130_fd_pr__pfet_01v8[gm]
 let id_second = @m.xota.xm6.msky130_fd_pr__pfet_01v8[id]
 let gm_sink = @m.xota.xm8.msky130_fd_pr__nfet_01v8[gm]
 let r_zero = @r.xota.xr3.rbody[resistance] + @r.xota.xr3.rhead[resistance]
-let r_flip = 1 / @m.xflip.xflipp.xm11.msky130_fd_pr__nfet_01v8[gds]
+let r_flip = 1 / @m.xflip_alone.msky130_fd_pr__nfet_01v8[gds]
 print gm_pair id_pair gm_load gds_load gm_cascode gm_second id_second gm_sink r_zero r_flip > hold_op.txt
 
 * drain noise of each single device at its OTA twin's bias, at 1 kHz and in the thermal floor at 10 MHz

@@ -23,7 +23,7 @@ bsampled sampled 0 v = v(xdut.botp) - v(xdut.topp) - v(xdut.botn) + v(xdut.topn)
 * is tied stiffly, through a 0.2 mHz filter, to the output common mode of the transient, as the
 * switched-capacitor CMFB holds it
 .param topp_dc=0.9 topn_dc=0.9 outp_dc=0.9 outn_dc=0.9 cmfb_dc=0.75 follow=0
-.param rgate=1e15 inp_dc=0 inn_dc=0 flipp_dc=2.4 flipn_dc=2.4 boost_dc=2.4 short_dc=2.4
+.param rgate=1e15 inp_dc=0 inn_dc=0 flipp_dc=0 flipn_dc=0 boost_dc=2.4 short_dc=2.4
 btopp_dc ntopp 0 v = {topp_dc} + {follow} * (v(voutp) - {outp_dc})
 btopn_dc ntopn 0 v = {topn_dc} + {follow} * (v(voutn) - {outn_dc})
 bcmfb_sense ncmfb_sense 0 v = {cmfb_dc} + 50 * (v(voutp) + v(voutn) - {outp_dc} - {outn_dc})
@@ -43,12 +43,13 @@ rtopp_dc ntopp xdut.topp 1g noisy=0
 rtopn_dc ntopn xdut.topn 1g noisy=0
 rcmfb_dc ncmfb xdut.cmfb 100g noisy=0
 * the gate holds are open in the transient and close to 100 kohm for the operating points. The core
-* is simulated from its extraction, where the input bootstraps' gate nets are xbootp_gate and
-* xbootn_gate; a misnamed net would float on its own and read 0 V, which the track guard refuses
+* and the flip switches are simulated from their extractions, where the bootstraps' gate nets are
+* xbootp_gate, xbootn_gate, xflipp_gate and xflipn_gate; a misnamed net would float on its own and
+* read 0 V, which the guards of track and hold refuse
 rinp_dc ninp xdut.xcore.xbootp_gate {rgate} noisy=0
 rinn_dc ninn xdut.xcore.xbootn_gate {rgate} noisy=0
-rflipp_dc nflipp xdut.xflip.xflipp.gate {rgate} noisy=0
-rflipn_dc nflipn xdut.xflip.xflipn.gate {rgate} noisy=0
+rflipp_dc nflipp xdut.xflip.xflipp_gate {rgate} noisy=0
+rflipn_dc nflipn xdut.xflip.xflipn_gate {rgate} noisy=0
 rboost_dc nboost xdut.xflip.reset_gate {rgate} noisy=0
 rshort_dc nshort xdut.xflip.short_gate {rgate} noisy=0
 
@@ -83,9 +84,9 @@ meas tran t_short find v(xdut.xflip.short_gate) at=1890n
 set t_short = "$&t_short"
 meas tran t_vr find v(xdut.vr) at=1890n
 set t_vr = "$&t_vr"
-meas tran t_flipp find v(xdut.xflip.xflipp.gate) at=1890n
+meas tran t_flipp find v(xdut.xflip.xflipp_gate) at=1890n
 set t_flipp = "$&t_flipp"
-meas tran t_flipn find v(xdut.xflip.xflipn.gate) at=1890n
+meas tran t_flipn find v(xdut.xflip.xflipn_gate) at=1890n
 set t_flipn = "$&t_flipn"
 meas tran h_inp find v(xdut.xcore.xbootp_gate) at=1995n
 set h_inp = "$&h_inp"
@@ -95,9 +96,9 @@ meas tran h_boost find v(xdut.xflip.reset_gate) at=1995n
 set h_boost = "$&h_boost"
 meas tran h_short find v(xdut.xflip.short_gate) at=1995n
 set h_short = "$&h_short"
-meas tran h_flipp find v(xdut.xflip.xflipp.gate) at=1995n
+meas tran h_flipp find v(xdut.xflip.xflipp_gate) at=1995n
 set h_flipp = "$&h_flipp"
-meas tran h_flipn find v(xdut.xflip.xflipn.gate) at=1995n
+meas tran h_flipn find v(xdut.xflip.xflipn_gate) at=1995n
 set h_flipn = "$&h_flipn"
 meas tran h_outp find v(voutp) at=1995n
 set h_outp = "$&h_outp"
@@ -158,6 +159,9 @@ setplot noise2
 print all > noise_track.txt
 
 * hold
+if $h_flipp < 1.5 | $h_flipn < 1.5
+  echo "Error: a flip switch gate reads $h_flipp V and $h_flipn V in hold, not boosted, so the deck does not reach it"
+end
 alterparam topp_dc = $h_topp
 alterparam topn_dc = $h_topn
 alterparam cmfb_dc = $h_cmfb
@@ -179,11 +183,11 @@ let next = abs(v(voutn) - $h_outn)
 if next > drift
   let drift = next
 end
-let next = abs(v(xdut.xflip.xflipp.gate) - $h_flipp)
+let next = abs(v(xdut.xflip.xflipp_gate) - $h_flipp)
 if next > drift
   let drift = next
 end
-let next = abs(v(xdut.xflip.xflipn.gate) - $h_flipn)
+let next = abs(v(xdut.xflip.xflipn_gate) - $h_flipn)
 if next > drift
   let drift = next
 end

@@ -11,19 +11,23 @@ from klaxon import netlist as spice
 from klaxon.records import read_raw
 
 CORE = "sh_core"
+FLIP = "flip_switches"
 BOOTSTRAP = "boot_switch"
 BOOSTER = "gate_booster"
 BOOSTED_PORT = "gate"
-ROLES = ("input", "bootstrap", "booster", "line")
+ROLES = ("input", "flip", "bootstrap", "booster", "line")
 STEADY = 1e-6
 PERIOD = 200e-9
 
 
 def role(device, lines):
-    """input: any transistor of the core, drawn or flat; bootstrap and booster: the cells' own; line: on a booster's gate line."""
+    """input and flip: any transistor of the core or of the flip switches, drawn or flat; bootstrap and booster:
+    the cells' own elsewhere; line: on a booster's gate line."""
     cells = [cell for cell, _ in device.cells]
     if CORE in cells:
         return "input"
+    if FLIP in cells:
+        return "flip"
     if BOOTSTRAP in cells:
         return "bootstrap"
     if BOOSTER in cells:
@@ -37,7 +41,7 @@ def stressed_devices(netlist):
     """The devices of every role, with parallel fingers (same gate and the same drain and source pair) counted once."""
     devices, ports, others, ground = spice.flatten(netlist)
     for device in others:
-        if any(cell in (CORE, BOOTSTRAP, BOOSTER) for cell, _ in device.cells):
+        if any(cell in (CORE, FLIP, BOOTSTRAP, BOOSTER) for cell, _ in device.cells):
             raise MeasurementError(f"{device.path} is a {device.model}, which the stress check does not cover")
     lines = set()
     for path, cell, mapping in ports:
@@ -136,7 +140,7 @@ def main(arguments):
     netlist = spice.read(deck, options.include)
     devices, ground, roles = stressed_devices(netlist)
     if not devices:
-        raise MeasurementError(f"{deck} holds no transistor of {', '.join((CORE, BOOTSTRAP, BOOSTER))} to check")
+        raise MeasurementError(f"{deck} holds no transistor of {', '.join((CORE, FLIP, BOOTSTRAP, BOOSTER))} to check")
     if options.list_nodes:
         return required_nodes(devices, ground)
     census = check_counts(roles, dict(options.expect))

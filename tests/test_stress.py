@@ -16,9 +16,9 @@ ROOT = Path(__file__).parents[1]
 CASE = ROOT / "tests" / "cases" / "stress"
 CHECKED = ["xdut.xbp.xm1", "xdut.xbp.xm2", "xdut.xgb.xm1", "xdut.xgb.xm2", "xdut.xmsum"]
 NODES = ["clk", "inp", "outp", "sum", "vcm", "vdd", "xdut.gsum", "xdut.xbp.gate", "xdut.xgb.boost", "xdut.xgb.clkb"]
-COUNTS = ["--expect", "input=0", "--expect", "bootstrap=2", "--expect", "booster=2", "--expect", "line=1"]
+COUNTS = ["--expect", "input=0", "--expect", "flip=0", "--expect", "bootstrap=2", "--expect", "booster=2", "--expect", "line=1"]
 FLAT = CASE / "flat"
-FLAT_COUNTS = ["--expect", "input=28", "--expect", "bootstrap=0", "--expect", "booster=0", "--expect", "line=0"]
+FLAT_COUNTS = ["--expect", "input=28", "--expect", "flip=0", "--expect", "bootstrap=0", "--expect", "booster=0", "--expect", "line=0"]
 US = 1e-6
 
 
@@ -163,7 +163,7 @@ def test_command(tmp_path):
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[-3:] == ["devices = 5", "excess_mv = 150", "excess_steady_mv = 150"]
-    assert len(done.stdout.splitlines()) == 4 + 1 + 5 + 2 + 3
+    assert len(done.stdout.splitlines()) == 5 + 1 + 5 + 2 + 3
     done = subprocess.run(command[:-2], capture_output=True, text=True, cwd=ROOT, env=environment)
     assert done.returncode != 0 and done.stdout == "" and "no expected device count is given for line" in done.stderr
     (folder / "stress.raw").write_bytes(b"")
@@ -234,13 +234,23 @@ def test_flat_core_with_an_extra_device_fails(tmp_path):
 
 
 def test_counts_of_every_role():
-    roles = {"a": "input", "b": "bootstrap", "c": "booster", "d": "booster", "e": "line"}
-    expected = {"input": 1, "bootstrap": 1, "booster": 2, "line": 1}
-    assert check_counts(roles, expected)[2] == "role booster      2 devices"
+    roles = {"a": "input", "b": "bootstrap", "c": "booster", "d": "booster", "e": "line", "f": "flip"}
+    expected = {"input": 1, "flip": 1, "bootstrap": 1, "booster": 2, "line": 1}
+    assert check_counts(roles, expected)[3] == "role booster      2 devices"
     with pytest.raises(MeasurementError, match="booster holds 2, not 3; line holds 1, not 0"):
         check_counts(roles, dict(expected, booster=3, line=0))
     with pytest.raises(MeasurementError, match="no expected device count is given for bootstrap"):
-        check_counts(roles, {"input": 1, "booster": 2, "line": 1})
+        check_counts(roles, {"input": 1, "flip": 1, "booster": 2, "line": 1})
+
+
+def test_every_transistor_of_the_flip_switches_is_one_role(tmp_path):
+    # the case's core renamed: its bootstrap, booster, line and other transistors all count as flip
+    folder = case_folder(tmp_path, waveforms())
+    for name in ("run.sp", "cells.spice"):
+        path = folder / name
+        path.write_text(path.read_text().replace(" core", " flip_switches"))
+    devices, _, roles = stressed_devices(spice.read(folder / "run.sp"))
+    assert sorted(roles) == sorted(CHECKED + ["xdut.xmota"]) and set(roles.values()) == {"flip"}
 
 
 def test_bad_expectation_is_refused():
