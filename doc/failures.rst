@@ -235,3 +235,18 @@ Open-loop copy without a solution at ff_cold
 --------------------------------------------
 
 With the larger first stage the loop testbench's open-loop copy of the OTA found no operating point at ff_cold with its inputs at vr + 90 mV, and ngspice fell back to a transient operating point, which the post refuses. Its first-stage outputs were guessed at 0.55 V, their level at ss_cold, while at ff_cold they sit at 0.94 V. The copy now gets no guess at those nodes, and the loop testbench solves at all four corners.
+
+Bootstrap stress with the flip switches drawn
+---------------------------------------------
+
+With the flip switches first drawn, the stress testbench read 163.7 mV over vdd at ss_cold against the 100 mV limit. pgate of each bootstrap carried 8.2 fF of wiring to ground, on two tracks and a join that the schematic does not have, and that slowed M8 at both edges. The flip switch's M13 and M9 were overstressed at turn-off while the outputs sat at 1.56 V during start-up, and the booster's M4 and M8 at turn-on. Moving pgate's drains into the lower channel first shorted pgate to boostb through C2's wiring, which LVS caught, and with C2 moved under M12 it still gave 152.5 mV. pgate now runs on one short track beside its devices, and M8 is reached through its upper gate contact, so pgate's wiring falls to 2.5 fF and the stress to 84.3 mV at ss_cold. The same bootstrap drawing serves the input switches of sh_core, which passes its own sign-off with it.
+
+Slow first hold from the doubler's wiring
+-----------------------------------------
+
+The drawn flip switches first settled in 190 ns at ss_cold. The clock doubler's nodes carried 16 fF of wiring against the 41 fF of C1 and C2, so C3 had charged only to 1.11 V of 1.62 V by the second hold after start-up, the flip switches were still weak there, and the first measured hold crept by 12 mV. The doubler's nodes now run in the lower channel only, each beside the clock that pumps it, with 7 fF of wiring, and the settling is 54.0 ns.
+
+Output-short booster on the reset line's battery
+------------------------------------------------
+
+The output-short booster kept the 15 µm C3 of the summing-node reset line, though its line carries 6 µm of gate, so its k read 0.892 at ss_cold against the rule k ≤ 1 - 0.2 V/vdd (0.877 at 1.62 V). It now has its own 13 µm C3, and k is 0.860 at ss_cold.
