@@ -70,10 +70,12 @@ checks: netlists corner
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 
-layout: build/layout/sh_core.gds build/lvs/sh_core.spice
+layout: build/layout/sh_core.gds build/lvs/sh_core.spice build/layout/ota.gds build/lvs/ota.spice
 
+# each script removes only its own cells, whose saved copies would name generated cells not on disk
 build/layout/sh_core.gds: layout/sh_core.tcl layout/devices.tcl layout/boot_switch.tcl
-	rm -rf build/layout
+	rm -f build/layout/sh_core.gds build/layout/sh_core.mag build/layout/boot_switch.mag
+	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sh_core.tcl < /dev/null > build/magic.log 2>&1 || (tail -n 20 build/magic.log; exit 1)
 	@test -s $@
 
@@ -81,6 +83,16 @@ build/layout/sh_core.gds: layout/sh_core.tcl layout/devices.tcl layout/boot_swit
 build/lvs/sh_core.spice: spice/sh_core.spice build/xschem/boot_switch.spice build/xschem/sample_caps.spice
 	@mkdir -p build/lvs
 	cat build/xschem/boot_switch.spice build/xschem/sample_caps.spice spice/sh_core.spice | grep -v '^cwire_' > $@
+
+build/layout/ota.gds: layout/ota.tcl layout/devices.tcl
+	rm -f build/layout/ota.gds build/layout/ota.mag
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/magic_ota.log 2>&1 || (tail -n 20 build/magic_ota.log; exit 1)
+	@test -s $@
+
+build/lvs/ota.spice: build/xschem/ota.spice
+	@mkdir -p build/lvs
+	grep -v '^cwire_' $< > $@
 
 # each block's shortest testbench at the crossings of the specification's ranges
 CROSSINGS = ss_cold_vmax ff_hot_vmin ss_cold_passives_low ff_cold_passives_high

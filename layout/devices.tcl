@@ -78,11 +78,12 @@ proc bring_out_top {x y size side} {
     return $island
 }
 
-# one finger of a kit transistor with its guard ring bottom on y = 0
+# one finger of a kit transistor with its guard ring bottom on y (0 unless given)
 # gencell leaves the box on the new instance
 # returns centre, ring edges, drain and source columns and the bottom gate contact
-proc place_finger {name type width length x {tie 0}} {
-    box ${x}um 0um ${x}um 0um
+proc place_finger {name type width length x {tie 0} {y 0}} {
+    set y [on_grid $y]
+    box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 x$name w $width l $length nf 1 guard 1 viagr [expr {$tie ? 100 : 0}]
     lassign [box values] x1 y1 x2 y2
     foreach var {x1 y1 x2 y2} {
