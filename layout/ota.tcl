@@ -142,7 +142,8 @@ lappend rowdefs sink2 [fingers s2 [concat d $sink_cross d] $sinks] {outp outn vs
 lappend rowdefs tail [fingers t [concat [lrepeat 11 t] r [lrepeat 11 t]] $tails] {tail vss x1n x1p} {nbias p1e}
 lappend rowdefs cascode [fingers c [lrepeat 22 c] $tails] {sp tail} {ncas}
 # input pair: ABBAABBAABB, centre dummy, AABBAABBAAB, dummies at both ends
-lappend rowdefs pair [fingers p $pair_order $pair] {x1n sp x1p vss} {inp inn vss}
+set pair_fingers [fingers p $pair_order $pair]
+lappend rowdefs pair $pair_fingers {x1n sp x1p vss} {inp inn vss}
 lappend rowdefs loadcas [fingers lc $pair_order $cascodes] {x1n an ap x1p vdd} {pcas vdd}
 lappend rowdefs load [fingers l $pair_order $loads] {an ap vdd} {ld vdd}
 lappend rowdefs second1 [fingers m1 [concat d $sink_order d] $seconds] {outp outn vdd} {x1n x1p vdd}
