@@ -70,7 +70,8 @@ cspan_cm nspan_cslow 0 1u
 bspan_cmfb spancmfb 0 v = v(nspan_cslow)
 
 * single devices at the hold bias of the OTA's own, source at ground, whose drain noise the error
-* budget reads through a noiseless 1 ohm transresistance
+* budget reads through a noiseless 1 ohm transresistance; the budget's small-signal values are read
+* from them and from a twin Rz too, since the OTA's own device names change in its extraction
 vg_pair ng_pair 0 dc 0 ac 1
 vd_pair nd_pair 0 0
 vb_pair nb_pair 0 0
@@ -91,6 +92,10 @@ vd_sink nd_sink 0 0
 vb_sink nb_sink 0 0
 xsink_alone nd_sink ng_sink 0 nb_sink sky130_fd_pr__nfet_01v8 w=20 l=1.5 nf=20
 hsink_noise nsid_sink 0 vd_sink 1
+vg_cascode ng_cascode 0 0
+vd_cascode nd_cascode 0 0
+xcascode_alone nd_cascode ng_cascode 0 0 sky130_fd_pr__pfet_01v8 w=154 l=0.25 nf=11
+xzero_alone 0 0 0 sky130_fd_pr__res_high_po w=5.73 l=4.2
 
 * starting guesses, the bias's among them, and more iterations for the operating points, which at
 * ss_cold otherwise fall back to a transient operating point with the clocks at their time-zero levels;
@@ -182,46 +187,63 @@ let vr_v = v(vr)
 let summing_cm_v = (v(topp) + v(topn)) / 2
 print vr_v summing_cm_v
 
-* small-signal parameters of the hold state, which the error budget reads
-let gm_pair = @m.xota.xm1.msky130_fd_pr__nfet_01v8[gm]
-let id_pair = @m.xota.xm1.msky130_fd_pr__nfet_01v8[id]
-let gm_load = @m.xota.xm3.msky130_fd_pr__pfet_01v8[gm]
-let gds_load = @m.xota.xm3.msky130_fd_pr__pfet_01v8[gds]
-let gm_cascode = @m.xota.xm13.msky130_fd_pr__pfet_01v8[gm]
-let gm_second = @m.xota.xm6.msky130_fd_pr__pfet_01v8[gm]
-let id_second = @m.xota.xm6.msky130_fd_pr__pfet_01v8[id]
-let gm_sink = @m.xota.xm8.msky130_fd_pr__nfet_01v8[gm]
-let r_zero = @r.xota.xr3.rbody[resistance] + @r.xota.xr3.rhead[resistance]
-let r_flip = 1 / @m.xflip.xflipp.xm11.msky130_fd_pr__nfet_01v8[gds]
-print gm_pair id_pair gm_load gds_load gm_cascode gm_second id_second gm_sink r_zero r_flip > hold_op.txt
-
-* drain noise of each single device at its OTA twin's bias, at 1 kHz and in the thermal floor at 10 MHz
+* single devices at their OTA twins' bias
 let value = v(otainp) - v(xota.sp)
 alter vg_pair dc = $&value
-echo "vgs_pair = $&value" >> hold_op.txt
+set vgs_pair = "$&value"
 let value = v(xota.x1n) - v(xota.sp)
 alter vd_pair dc = $&value
-echo "vds_pair = $&value" >> hold_op.txt
+set vds_pair = "$&value"
 let value = -v(xota.sp)
 alter vb_pair dc = $&value
 let value = v(xota.ld) - v(vdd)
 alter vg_load dc = $&value
-echo "vgs_load = $&value" >> hold_op.txt
+set vgs_load = "$&value"
 let value = v(xota.an) - v(vdd)
 alter vd_load dc = $&value
-echo "vds_load = $&value" >> hold_op.txt
+set vds_load = "$&value"
+let value = v(pcas) - v(xota.an)
+alter vg_cascode dc = $&value
+let value = v(xota.x1n) - v(xota.an)
+alter vd_cascode dc = $&value
 let value = v(xota.x1n) - v(vdd)
 alter vg_second dc = $&value
-echo "vgs_second = $&value" >> hold_op.txt
+set vgs_second = "$&value"
 let value = v(otaoutp) - v(vdd)
 alter vd_second dc = $&value
-echo "vds_second = $&value" >> hold_op.txt
+set vds_second = "$&value"
 let value = v(cmfb)
 alter vg_sink dc = $&value
-echo "vgs_sink = $&value" >> hold_op.txt
+set vgs_sink = "$&value"
 let value = v(otaoutp)
 alter vd_sink dc = $&value
-echo "vds_sink = $&value" >> hold_op.txt
+set vds_sink = "$&value"
+let r_flip = 1 / @m.xflip.xflipp.xm11.msky130_fd_pr__nfet_01v8[gds]
+set r_flip = "$&r_flip"
+
+* small-signal parameters of the hold state, which the error budget reads
+op
+let gm_pair = @m.xpair_alone.msky130_fd_pr__nfet_01v8[gm]
+let id_pair = @m.xpair_alone.msky130_fd_pr__nfet_01v8[id]
+let gm_load = @m.xload_alone.msky130_fd_pr__pfet_01v8[gm]
+let gds_load = @m.xload_alone.msky130_fd_pr__pfet_01v8[gds]
+let gm_cascode = @m.xcascode_alone.msky130_fd_pr__pfet_01v8[gm]
+let gm_second = @m.xsecond_alone.msky130_fd_pr__pfet_01v8[gm]
+let id_second = @m.xsecond_alone.msky130_fd_pr__pfet_01v8[id]
+let gm_sink = @m.xsink_alone.msky130_fd_pr__nfet_01v8[gm]
+let r_zero = @r.xzero_alone.rbody[resistance] + @r.xzero_alone.rhead[resistance]
+let r_flip = $r_flip
+print gm_pair id_pair gm_load gds_load gm_cascode gm_second id_second gm_sink r_zero r_flip > hold_op.txt
+echo "vgs_pair = $vgs_pair" >> hold_op.txt
+echo "vds_pair = $vds_pair" >> hold_op.txt
+echo "vgs_load = $vgs_load" >> hold_op.txt
+echo "vds_load = $vds_load" >> hold_op.txt
+echo "vgs_second = $vgs_second" >> hold_op.txt
+echo "vds_second = $vds_second" >> hold_op.txt
+echo "vgs_sink = $vgs_sink" >> hold_op.txt
+echo "vds_sink = $vds_sink" >> hold_op.txt
+
+* drain noise of each single device, at 1 kHz and in the thermal floor at 10 MHz
 noise v(nsid_pair) vg_pair lin 1 1k 1k
 let value = onoise_spectrum ^ 2
 set sid_pair_flicker = "$&value"
