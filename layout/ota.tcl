@@ -29,9 +29,10 @@ proc ring_span {kind width length} {
 }
 
 # a row of single fingers, each in its own ring, centred on x = 0
-# a finger is: label kind width length drain source gate tie
+# a finger is: label kind width length drain source gate tie; a track named NET+ is a second track of
+# NET that only the risers reach, a shield
 proc draw_row {row y0 fingers top_nets bottom_nets} {
-    global track reach rows
+    global track reach rows twist
     set total 0.0
     set previous ""
     foreach {label kind width length drain source gate tie} $fingers {
@@ -76,18 +77,33 @@ proc draw_row {row y0 fingers top_nets bottom_nets} {
     set index 0
     foreach net $top_nets {
         set track($row,$net,top) [expr {$rowtop + 1.2 + $index * 0.8}]
+        if {[string index $net end] eq "+"} {
+            set reach($row,$net,top) {}
+        }
         incr index
     }
     set index 0
     foreach net $bottom_nets {
         set track($row,$net,bottom) [expr {$y0 - 1.2 - $index * 0.8}]
+        if {[string index $net end] eq "+"} {
+            set reach($row,$net,bottom) {}
+        }
         incr index
     }
     foreach {x y net} $drops {
         drop_to_track $x $y $track($row,$net,top) via1
         lappend reach($row,$net,top) $x
     }
+    # two gate nets that change tracks at x = 0, their right halves named net:r
+    if {[dict exists $twist $row]} {
+        lassign [dict get $twist $row] first second
+        set track($row,$first:r,bottom) $track($row,$second,bottom)
+        set track($row,$second:r,bottom) $track($row,$first,bottom)
+    }
     foreach {x y net} $gates {
+        if {[dict exists $twist $row] && $x > 0 && $net in [dict get $twist $row]} {
+            set net $net:r
+        }
         draw_wire metal1 0.26 $x $y $x $track($row,$net,bottom)
         draw_via via1 $x $track($row,$net,bottom)
         draw_via via2 $x $track($row,$net,bottom)
@@ -136,25 +152,30 @@ set sink_cross [lmap unit $sink_order {expr {$unit eq "a" ? "b" : "a"}}]
 set pair_order [concat d [centroid_row $pair_units d] d]
 
 set rowdefs {}
-lappend rowdefs sink1 [fingers s1 [concat d $sink_order d] $sinks] {outp outn vss} {cmfb vss}
-lappend rowdefs sink2 [fingers s2 [concat d $sink_cross d] $sinks] {outp outn vss} {cmfb vss}
+# the two nets of a pair sit on neighbouring tracks, so the drops of each cross the same other tracks,
+# between two tracks of one quiet net, so each has the same neighbours
+lappend rowdefs sink1 [fingers s1 [concat d $sink_order d] $sinks] {vss outp outn vss+} {cmfb vss}
+lappend rowdefs sink2 [fingers s2 [concat d $sink_cross d] $sinks] {vss outp outn vss+} {cmfb vss}
 # tail halves either side of the reset switch
-lappend rowdefs tail [fingers t [concat [lrepeat 11 t] r [lrepeat 11 t]] $tails] {tail vss x1n x1p} {nbias p1e}
+lappend rowdefs tail [fingers t [concat [lrepeat 11 t] r [lrepeat 11 t]] $tails] {tail vss x1n x1p vss+} {nbias p1e}
 lappend rowdefs cascode [fingers c [lrepeat 22 c] $tails] {sp tail} {ncas}
 # input pair: ABBAABBAABB, centre dummy, AABBAABBAAB, dummies at both ends
 set pair_fingers [fingers p $pair_order $pair]
-lappend rowdefs pair $pair_fingers {x1n sp x1p vss} {inp inn vss}
-lappend rowdefs loadcas [fingers lc $pair_order $cascodes] {x1n an ap x1p vdd} {pcas vdd}
-lappend rowdefs load [fingers l $pair_order $loads] {an ap vdd} {ld vdd}
-lappend rowdefs second1 [fingers m1 [concat d $sink_order d] $seconds] {outp outn vdd} {x1n x1p vdd}
-lappend rowdefs second2 [fingers m2 [concat d $sink_cross d] $seconds] {outp outn vdd} {x1n x1p vdd}
+lappend rowdefs pair $pair_fingers {sp vss x1n x1p vss+} {inp inn vss}
+lappend rowdefs loadcas [fingers lc $pair_order $cascodes] {an x1n x1p ap vdd} {pcas vdd}
+lappend rowdefs load [fingers l $pair_order $loads] {vdd an ap vdd+} {ld vdd}
+lappend rowdefs second1 [fingers m1 [concat d $sink_order d] $seconds] {vdd outp outn vdd+} {vdd x1n x1p vdd+}
+lappend rowdefs second2 [fingers m2 [concat d $sink_cross d] $seconds] {vdd outp outn vdd+} {vdd x1n x1p vdd+}
+
+# the summing nodes change tracks under the centre dummy, so each has the same wire to either side
+set twist [dict create pair {inp inn}]
 
 set rows {}
 set y0 0.0
 foreach {row fingerlist top_nets bottom_nets} $rowdefs {
     set y0 [expr {$y0 + 1.2 + ([llength $bottom_nets] - 1) * 0.8}]
     lassign [draw_row $row $y0 $fingerlist $top_nets $bottom_nets] rowtop left right
-    set y0 [expr {$rowtop + 1.2 + ([llength $top_nets] - 1) * 0.8 + 1.4}]
+    set y0 [expr {$rowtop + 1.2 + ([llength $top_nets] - 1) * 0.8 + 2.0}]
 }
 
 
@@ -182,11 +203,18 @@ foreach side {-1 1} {
 }
 set outer [expr {$xmax + 2.0 + ([llength $risers(-1)] - 1) * 0.8}]
 
+# the crossing's ends, drawn below with the tracks
+lappend reach(pair,inp,bottom) -0.6
+lappend reach(pair,inp:r,bottom) -0.6
+lappend reach(pair,inn,bottom) -1.6
+lappend reach(pair,inn:r,bottom) 0.6
+
 # summing nodes and bias inputs end in pins at the row ends, each summing node on its own side
-set pins {pair,inp,bottom {inp -1} pair,inn,bottom {inn 1} tail,nbias,bottom {nbias -1} tail,p1e,bottom {p1e 1}
+set pins {pair,inp,bottom {inp -1} pair,inn:r,bottom {inn 1} tail,nbias,bottom {nbias -1} tail,p1e,bottom {p1e 1}
     cascode,ncas,bottom {ncas -1} loadcas,pcas,bottom {pcas -1}}
 foreach name [array names reach] {
     lassign [split $name ,] row net side
+    set net [string trimright $net +]
     set xs $reach($name)
     foreach end {-1 1} {
         if {[info exists riser($end,$net)]} {
@@ -203,8 +231,22 @@ foreach name [array names reach] {
         set pinat($pin) [list $pinx $track($name)]
     }
     set xs [lsort -real $xs]
-    draw_wire metal3 0.4 [expr {[lindex $xs 0] - 0.2}] $track($name) [expr {[lindex $xs end] + 0.2}] $track($name)
+    # high-impedance nets on the narrowest metal3
+    set width [expr {[string match {in[pn]*} $net] || [string match {x1[pn]*} $net] ? 0.3 : 0.4}]
+    draw_wire metal3 $width [expr {[lindex $xs 0] - 0.2}] $track($name) [expr {[lindex $xs end] + 0.2}] $track($name)
 }
+
+# summing-node crossing: inp drops a track on metal2, inn climbs one over it on metal4
+set near $track(pair,inp,bottom)
+set far $track(pair,inn,bottom)
+draw_via via2 -0.6 $near
+draw_wire metal2 0.4 -0.6 $near -0.6 $far
+draw_via via2 -0.6 $far
+foreach {x y} [list -1.6 $far 0.6 $near] {
+    draw_via via3 $x $y
+}
+draw_wire metal4 0.3 -1.6 $far -1.6 $near
+draw_wire metal4 0.3 -1.75 $near 0.75 $near
 
 # stubs to the risers cross where no track runs (inside a row, or above and below the channels),
 # each at its own height, since a stacked via at one riser would touch a stub passing to another
