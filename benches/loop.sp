@@ -99,10 +99,13 @@ xzero_alone 0 0 0 sky130_fd_pr__res_high_po w=5.73 l=4.2
 
 * starting guesses, the bias's among them, and more iterations for the operating points, which at
 * ss_cold otherwise fall back to a transient operating point with the clocks at their time-zero levels;
-* the open-loop copy gets no guess at its first-stage outputs, which move from 0.55 V at ss_cold to
-* 0.94 V at ff_cold and, guessed at 0.55 V, left its operating point at ff_cold unsolved
+* the open-loop copy's first-stage outputs move from 0.55 V at ss_cold to 0.94 V at ff_cold, so they
+* are guessed at the level of the loop's own OTA in the transient; a fixed 0.55 V left the copy
+* unsolved at ff_cold, and no guess left it unsolved at ss_cold on the extracted OTA
+.param x1_guess=0.55
 .nodeset v(voutp)=0.9 v(voutn)=0.9 v(otaoutp)=0.9 v(otaoutn)=0.9 v(xota.x1n)=0.55 v(xota.x1p)=0.55
 .nodeset v(spanoutp)=0.9 v(spanoutn)=0.9 v(spancmfb)=0.92 v(cmfb)=0.92
+.nodeset v(xspan.x1n)={x1_guess} v(xspan.x1p)={x1_guess}
 .nodeset v(nbias)=0.71 v(ncas)=0.83 v(pcas)=0.37 v(vr)=1.01 v(vrb)=1.0 v(vbcm)=0.93 v(xbias.pbias)=0.45
 .nodeset v(xbias.src)=0.048 v(xbias.casrc)=0.106 v(xbias.vrsrc)=0.274 v(xbias.vrbsrc)=0.264 v(xbias.reptail)=0.108
 .nodeset v(xbias.rep1)=0.544
@@ -144,6 +147,7 @@ alterparam outp_dc = $v_outp
 alterparam outn_dc = $v_outn
 alterparam gatep_dc = $v_gatep
 alterparam gaten_dc = $v_gaten
+alterparam x1_guess = $v_x1n
 alterparam holddc = 1
 reset
 
