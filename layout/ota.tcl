@@ -158,10 +158,12 @@ lappend rowdefs sink1 [fingers s1 [concat d $sink_order d] $sinks] {vss outp out
 lappend rowdefs sink2 [fingers s2 [concat d $sink_cross d] $sinks] {vss outp outn vss+} {cmfb vss}
 # tail halves either side of the reset switch
 lappend rowdefs tail [fingers t [concat [lrepeat 11 t] r [lrepeat 11 t]] $tails] {tail vss x1n x1p vss+} {nbias p1e}
+# tail cascode beside the tail, under the pair
 lappend rowdefs cascode [fingers c [lrepeat 22 c] $tails] {sp tail} {ncas}
 # input pair: ABBAABBAABB, centre dummy, AABBAABBAAB, dummies at both ends
 set pair_fingers [fingers p $pair_order $pair]
 lappend rowdefs pair $pair_fingers {sp vss x1n x1p vss+} {inp inn vss}
+# load cascodes and loads interdigitated in the pair's pattern, each unit over its pair unit
 lappend rowdefs loadcas [fingers lc $pair_order $cascodes] {an x1n x1p ap vdd} {pcas vdd}
 lappend rowdefs load [fingers l $pair_order $loads] {vdd an ap vdd+} {ld vdd}
 lappend rowdefs second1 [fingers m1 [concat d $sink_order d] $seconds] {vdd outp outn vdd+} {vdd x1n x1p vdd+}
