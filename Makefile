@@ -73,10 +73,13 @@ checks: netlists corner
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 
-layout: build/layout/sh_core.gds build/lvs/sh_core.spice build/layout/flip_switches.gds build/lvs/flip_switches.spice
+layout: build/layout/sh_core.gds build/lvs/sh_core.spice build/layout/flip_switches.gds build/lvs/flip_switches.spice \
+	build/layout/ota.gds build/lvs/ota.spice
 
+# each script removes only its own cells, whose saved copies would name generated cells not on disk
 build/layout/sh_core.gds: layout/sh_core.tcl layout/devices.tcl layout/bootstrap.tcl layout/boot_switch.tcl
 	rm -f build/layout/sh_core.gds build/layout/sh_core.mag build/layout/boot_switch.mag
+	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sh_core.tcl < /dev/null > build/magic.log 2>&1 || (tail -n 20 build/magic.log; exit 1)
 	@test -s $@
 
@@ -94,6 +97,16 @@ build/layout/flip_switches.gds: layout/flip_switches.tcl layout/devices.tcl layo
 build/lvs/flip_switches.spice: build/xschem/flip_switches.spice klaxon/lvs.py
 	@mkdir -p build/lvs
 	$(PYTHON) -m klaxon.lvs $< > $@
+
+build/layout/ota.gds: layout/ota.tcl layout/devices.tcl
+	rm -f build/layout/ota.gds build/layout/ota.mag
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/magic_ota.log 2>&1 || (tail -n 20 build/magic_ota.log; exit 1)
+	@test -s $@
+
+build/lvs/ota.spice: build/xschem/ota.spice
+	@mkdir -p build/lvs
+	grep -v '^cwire_' $< > $@
 
 # each block's shortest testbench at the crossings of the specification's ranges
 CROSSINGS = ss_cold_vmax ff_hot_vmin ss_cold_passives_low ff_cold_passives_high
