@@ -11,12 +11,13 @@ DESIGN = {
     "cs": 2.0e-12,            # sampling capacitor per side, MIM
     "cp": 0.3e-12,            # summing node, OTA input and wires
     "cc": 6.0e-12,            # Miller capacitor per side, MIM
-    "cout": 2.5e-12,          # load in hold, the 2 pF MIM of the converter, the CMFB and Cs on its summing node
-    "gm1": 1.75e-3,           # input pair at tt
+    "cout": 4.0e-12,          # load in hold, the 2 pF MIM of the converter, the OTA's 1.5 pF, the CMFB and Cs on its summing node
+    "cload": 2.5e-12,         # the same without the OTA's own output MIM, which the built netlist gives
+    "gm1": 2.09e-3,           # input pair at tt
     "r_flip": 100.0,          # flip switch at ss_cold, 85 to 98 ohm
     "other_noise": 10e-6,     # CMFB, bias, vr and resets
-    "tail_tt": 139e-6,
-    "tail_ss_cold": 97e-6,
+    "tail_tt": 218e-6,
+    "tail_ss_cold": 152e-6,
     "r_sum": 136.0,           # summing-node switch at ss_cold
     "i_sum": 8e-6,            # Cs dv/dt through it when p1e opens
     "r_input": 98.0,          # input switch at ss_cold, 1.2 V
@@ -32,23 +33,24 @@ DESIGN = {
     "ota_cm_spur_dbfs": -68.0,
 }
 
-# hold state at ff_cold and 85 C as the loop testbench prints it (hold_op.txt, loop.txt): the
-# operating point, the drain noise of single devices at the bias of the OTA's own (A^2/Hz at
-# 1 kHz and at 10 MHz), and the closed loop's noise bandwidth in Hz and its 1/f weight from 1 Hz
+# hold state at ff, 1.62 V and 85 C as the loop testbench prints it (hold_op.txt, loop.txt) with the
+# OTA and the flip switches extracted: the operating point, the drain noise of single devices at the
+# bias of the OTA's own (A^2/Hz at 1 kHz and at 10 MHz), and the closed loop's noise bandwidth in Hz
+# and its 1/f weight from 1 Hz
 HOLD = {
-    "gm_pair": 1.557e-3,
-    "gm_second": 4.421e-3,
-    "r_zero": 145.7,
-    "r_flip": 72.7,
-    "beta": 0.9205,
-    "sid_pair_flicker": 2.29e-20,
-    "sid_pair_thermal": 7.21e-23,
-    "sid_load_flicker": 4.32e-21,
-    "sid_load_thermal": 2.15e-23,
-    "sid_second_thermal": 7.54e-23,
-    "sid_sink_thermal": 8.46e-23,
-    "bandwidth": 68.58e6,
-    "log_bandwidth": 17.71,
+    "gm_pair": 2.348e-3,
+    "gm_second": 3.881e-3,
+    "r_zero": 266.9,
+    "r_flip": 73.3,
+    "beta": 0.8687,
+    "sid_pair_flicker": 3.214e-20,
+    "sid_pair_thermal": 1.068e-22,
+    "sid_load_flicker": 6.223e-21,
+    "sid_load_thermal": 3.211e-23,
+    "sid_second_thermal": 6.725e-23,
+    "sid_sink_thermal": 7.605e-23,
+    "bandwidth": 61.38e6,
+    "log_bandwidth": 17.67,
 }
 
 SPECIFICATION = {"noise": 150e-6, "settle": 80e-9, "distortion_dbc": -66.0, "spur_dbfs": -60.0}
@@ -242,6 +244,11 @@ def capacitors(netlists):
         else:
             found[name] = {corner: DESIGN[name] * mim_scale(corner) for corner in MIM}
             sources[name] = "the design table"
+    if sources["cc"] == "the design table":
+        found["cout"] = {corner: DESIGN["cout"] * mim_scale(corner) for corner in MIM}
+    else:
+        load = mim_pairs(sources["cc"]).get(("outp", "vss"), dict.fromkeys(MIM, 0.0))
+        found["cout"] = {corner: DESIGN["cload"] * mim_scale(corner) + load[corner] for corner in MIM}
     return found, sources
 
 
@@ -254,7 +261,8 @@ def budget(design=DESIGN, caps=None, hold=None):
     if hold is None:
         hold = HOLD
     noise = [("charge across Cs in track", across_cs(caps["cs"]["low"], design["cp"]))]
-    noise += list(hold_terms(hold, design["cout"] * mim_scale("low")).items())
+    cout = caps["cout"]["low"] if "cout" in caps else design["cout"] * mim_scale("low")
+    noise += list(hold_terms(hold, cout).items())
     noise += [("CMFB, bias, vr, resets", design["other_noise"])]
     total = quadrature(*(value for _, value in noise))
     sections.append(("noise at 85 C, MIM low", "uV rms", 1e6, noise, ("total", total), SPECIFICATION["noise"]))

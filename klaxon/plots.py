@@ -122,6 +122,8 @@ def read_stress(path):
     if not rows or vdd is None or "excess_mv" not in figures:
         raise MeasurementError(f"{path} is truncated: it lacks its devices, its worst line or its excess_mv")
     counted = {role: sum(1 for row in rows if row[1] == role) for role in ROLES}
+    # a census from before a role existed leaves that role out
+    counted = {role: count for role, count in counted.items() if count or role in census}
     if census != counted:
         raise MeasurementError(f"{path} lists {counted} devices where its census gives {census}")
     worst = (max(row[2] for row in rows) - vdd) * 1e3

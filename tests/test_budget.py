@@ -254,13 +254,28 @@ def test_budget_predicts_the_noise_testbench():
     assert predicted == pytest.approx(combine(track, hold), rel=0.10)
 
 
+def test_output_load_read_from_the_netlist(tmp_path):
+    # two 27 um output MIM units add 2 x 1.78 fF/um^2 x 27.055^2 um^2 = 2.606 pF at MIM low
+    (tmp_path / "ota.spice").write_text(
+        "* load test\n.subckt ota outp outn zp zn vss\n"
+        "XC3 zp outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1\n"
+        "XC5 zn outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1\n"
+        "XC11 outp vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=2\n"
+        "XC12 outn vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=2\n.ends\n")
+    caps, _ = model.capacitors(tmp_path)
+    load = 2 * 1.78e-15 * (27 + 0.055) ** 2
+    assert caps["cout"]["low"] == pytest.approx(model.DESIGN["cload"] * model.mim_scale("low") + load, rel=1e-6)
+
+
 def test_budget_follows_the_rz_term():
     # doubling Rz adds 2kT Rz gm6 / Cout again
     caps, _ = model.capacitors(CASE / "ff_cold")
     hold = model.read_hold(CASE / "ff_cold")
     base = model.budget(model.DESIGN, caps, hold)[0][4][1]
     more = model.budget(model.DESIGN, caps, dict(hold, r_zero=2 * hold["r_zero"]))[0][4][1]
-    cout = model.DESIGN["cout"] * model.mim_scale("low")
+    # the case's OTA has no output MIM of its own, so its load is the rest of the hold's
+    cout = caps["cout"]["low"]
+    assert cout == pytest.approx(model.DESIGN["cload"] * model.mim_scale("low"))
     assert more ** 2 - base ** 2 == pytest.approx(2 * model.BOLTZMANN * model.NOISE_KELVIN * hold["r_zero"]
                                                   * hold["gm_second"] / cout, rel=1e-6)
 
