@@ -136,7 +136,7 @@ sfdrfloor: netlists layout
 .PHONY: plots
 
 RUNS ?= build/signoff/klaxon_hold/spec
-GDS ?= build/layout/sh_core.gds
+GDS ?= build/layout/sh_core.gds build/layout/ota.gds build/layout/flip_switches.gds
 
 plots: $(GDS)
 	$(if $(REVISION),,$(error give REVISION, the revision of the sign-off run in $(RUNS)))

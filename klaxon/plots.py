@@ -33,6 +33,7 @@ LAYERS = {"diff": ((65, 20), "#20a020"), "poly": ((66, 20), "#d02020"), "metal1"
           "metal2": ((69, 20), "#ff40c0"), "metal3": ((70, 20), "#30c0c0"), "metal4": ((71, 20), "#40c040"),
           "capm": ((89, 44), "#ffa000")}
 TOP = "sh_core"
+DRAWN = ("sh_core", "ota", "flip_switches")
 
 
 def save(figure, path, description, revision):
@@ -275,24 +276,28 @@ def layout(gds, out, revision):
         drawing.read(str(gds))
     except RuntimeError as error:
         raise MeasurementError(f"{gds} can't be read: {error}") from None
-    top = drawing.cell(TOP)
-    if top is None:
-        raise MeasurementError(f"{gds} holds no cell {TOP}")
+    tops = drawing.top_cells()
+    if len(tops) != 1:
+        raise MeasurementError(f"{gds} holds {len(tops)} top cells, not one")
+    top = tops[0]
+    name = top.name
+    box = top.dbbox()
 
-    figure, axis = plt.subplots(figsize=(WIDTH, 2.6))
-    for name, ((layer, datatype), colour) in LAYERS.items():
+    # a wide core keeps its short strip, a square block gets a square picture
+    height = min(max(WIDTH * 1.25 * box.height() / max(box.width(), 1e-9), 2.6), WIDTH)
+    figure, axis = plt.subplots(figsize=(WIDTH, height))
+    for layer_name, ((layer, datatype), colour) in LAYERS.items():
         index = drawing.find_layer(layer, datatype)
         region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         if region.is_empty():
-            raise MeasurementError(f"{gds} draws nothing on {name} ({layer}/{datatype}) in {TOP}")
+            raise MeasurementError(f"{gds} draws nothing on {layer_name} ({layer}/{datatype}) in {name}")
         region.merge()
         scale = drawing.dbu
         shapes = [[(point.x * scale, point.y * scale) for point in polygon.resolved_holes().each_point_hull()]
                   for polygon in region.each()]
         axis.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors=colour, linewidths=0.2, alpha=0.45))
-        axis.plot([], [], "s", color=colour, alpha=0.6, label=name)
+        axis.plot([], [], "s", color=colour, alpha=0.6, label=layer_name)
 
-    box = top.dbbox()
     axis.set_xlim(box.left, box.right)
     axis.set_ylim(box.bottom - 0.18 * box.height(), box.top)
     axis.set_aspect("equal")
@@ -304,16 +309,16 @@ def layout(gds, out, revision):
     axis.plot([left, left + bar], [base, base], color="black", linewidth=2)
     axis.text(left + bar / 2, base + 0.02 * box.height(), f"{bar:g} µm", ha="center", va="bottom", fontsize=7)
     axis.legend(fontsize=6, ncol=7, loc="lower right", frameon=False)
-    axis.set_title(f"{TOP} drawn layout, {box.width():.1f} × {box.height():.1f} µm, revision {revision}", fontsize=9)
+    axis.set_title(f"{name} drawn layout, {box.width():.1f} × {box.height():.1f} µm, revision {revision}", fontsize=9)
     figure.tight_layout()
-    return save(figure, out / "sh_core_layout.png", f"{TOP} drawn layout from {gds}", revision)
+    return save(figure, out / f"{name}_layout.png", f"{name} drawn layout from {gds}", revision)
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog=SOFTWARE)
     parser.add_argument("--revision", required=True, help="revision of the sign-off run that the curves come from")
     parser.add_argument("--runs", default="build/signoff/klaxon_hold/spec", help="the sign-off run's spec folder")
-    parser.add_argument("--layout", default="build/layout/sh_core.gds")
+    parser.add_argument("--layout", nargs="+", default=[f"build/layout/{cell}.gds" for cell in DRAWN])
     parser.add_argument("--out", default="doc")
     options = parser.parse_args(arguments)
 
@@ -330,13 +335,15 @@ def main(arguments):
         except (MeasurementError, OSError) as error:
             plt.close("all")
             failed.append(f"{curve.__name__}: {error}")
-    try:
-        written.append(layout(options.layout, out, options.revision))
-    except (MeasurementError, OSError) as error:
-        plt.close("all")
-        failed.append(f"layout: {error}")
+    for gds in options.layout:
+        try:
+            written.append(layout(gds, out, options.revision))
+        except (MeasurementError, OSError) as error:
+            plt.close("all")
+            failed.append(f"layout of {gds}: {error}")
     if failed:
-        raise MeasurementError(f"{len(failed)} of 5 curves were not drawn ({len(written)} were): " + "; ".join(failed))
+        total = len(written) + len(failed)
+        raise MeasurementError(f"{len(failed)} of {total} curves were not drawn ({len(written)} were): " + "; ".join(failed))
     return [f"wrote {path}" for path in written]
 
 
