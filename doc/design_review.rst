@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Unless a row names another run, every figure comes from the whole sign-off run of revision fd53942 (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Rows F2 to F8 come from a later review of the circuit with the hold loop still undrawn, and each names its own run. Unless a row names another run, every figure comes from the whole sign-off run of revision fd53942 (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,28 @@ The first transistor-level circuit was read and simulated at single corners by t
      - misses bootstrap_stress
      - k is set by a smaller C3, and the booster's own devices are in the stress row.
      - stress testbench: all 48 booster devices within the limit at every corner (see C2).
+   * - F2
+     - The noise was 148.7 µV at ff_cold and 85 C against 150 µV, a margin of 0.9%, with the OTA from its schematic. Drawing the OTA adds summing-node capacitance, which raises the noise gain, and first-stage capacitance, which lowers the crossover.
+     - misses noise, and settling, once drawn
+     - Four 30 µm Miller units a side (7.4 pF), Rz near 300 Ω, pair and loads of 11 units on a tail of 22 units, and a 1.5 pF MIM load on each output, which lowers the second stage's noise bandwidth. In the layout the summing nodes cross under the centre dummy of the pair on narrow metal3, so each carries about 41.5 fF.
+     - noise row with sh_core, the OTA and the flip switches extracted, whole sign-off run of revision 279beab: 131.7 µV at ff, 1.62 V and 85 C, 123.9 µV at tt, 117.0 µV at ss, a margin of 12%. Settling at ss_cold 56.4 ns against 80 ns. The error budget on the extracted loop at ff, 1.62 V and 85 C (``python3 -m klaxon.budget --hold``) gives 132.8 µV. The OTA extracted alone moved the noise from 134.8 to 132.0 µV and the settling at ss_cold from 51.7 to 54.2 ns (README, Results).
+   * - F6
+     - The noise row ran at 85 C at each corner's own supply, so ff was run at 1.98 V only. At ff, 1.62 V and 85 C the noise read 150.9 µV on the schematics of revision 3cd2441, a miss inside the specified supply range.
+     - misses a binding row off the locked corners
+     - The locked noise row runs at both ends of the supply range at 85 C. The margin comes from the OTA of F2.
+     - the locked noise row at 1.62 V and 1.98 V and 85 C at every corner, whole sign-off run of revision 279beab: 131.7 and 131.1 µV at ff, 123.9 and 123.0 µV at tt, 117.0 and 116.1 µV at ss, all met.
+   * - F7
+     - The output-short booster kept the 15 µm C3 of the reset line, though its line carries 6 µm of gate, so its k read 0.892 at ss_cold against the rule k ≤ 1 - 0.2 V/vdd (0.877 at 1.62 V), and the comment beside gate_booster claimed the width for 26 µm of gate.
+     - latent overstress, and a comment that misstates the sizing
+     - xshort has its own 13 µm C3. The comments beside gate_booster (two summing-node resets, 20 µm of gate) and beside the CMFB's track line (c3_width 9.5, k 0.73 at ss_cold) now give the sizes used.
+     - ``make boosters CORNER=...`` on the schematics of revision e4545f5 gives k of 0.834, 0.853, 0.848 and 0.808 on the reset line, 0.842, 0.860, 0.855 and 0.814 on the short line, 0.697, 0.727, 0.718 and 0.652 on the CMFB track line and 0.761, 0.786, 0.779 and 0.725 on its hold line at tt, ss_cold, ss_hot and ff_cold, against 0.889, 0.877, 0.877 and 0.899. The stress row in the whole sign-off run of revision 279beab, with the flip switches extracted: 15.7, 86.9, 60.2 and 11.4 mV above vdd at the four corners, limit 100 mV.
+   * - F8
+     - The OTA's sense resistors were res_high_po 0.5 µm wide and Rz 4 µm, the bias's resistors 1 µm, and the Miller units cap_mim_m3_1 of 40 × 40 µm, sizes the kit's cells do not draw (widths 0.35, 0.69, 1.41, 2.85 and 5.73 µm, MIM at most 30 µm a side). The models take any size, so every testbench ran.
+     - the OTA and the bias cannot be drawn as simulated
+     - The sense resistors are 0.35 µm wide and 403 µm long (13 drawn segments), Rz 5.73/4.2, the bias's resistors 1.41 µm wide at the same resistance, and the Miller capacitors 30 µm units.
+     - LVS of the drawn OTA matches its re-sized schematic (``signoff run signoff/ota.toml``, revision 279beab). On the re-sized schematics of revision 7418a91: phase margin 74.8, 75.0, 71.5 and 80.8 degrees at tt, ss_cold, ss_hot and ff_cold, noise 134.8 µV at ff, 1.62 V and 85 C, bias current 8.5 µA and bias up in 0.51 µs at ss_cold (``signoff sim`` loop, noise and startup).
+   * - F4
+     - A whole .ci/run took 11.6 minutes on 8 cores and 61.6 minutes on two (revision 3cd2441). Each drawn block adds an extraction and makes the whole-IP testbenches slower.
+     - CI fails to land on a small machine
+     - The drawn blocks' own testbenches are one operating point and one .ac at each corner. The CPU minutes of every testbench are counted from the run folders.
+     - @F4@

@@ -23,7 +23,8 @@ RATE = 5e6
 PERIODS, TONE = 128, 61
 MODEL_POINTS, MODEL_TONE = 4096, 1951
 STRESS_LIMIT_MV = 100
-STRESSED = ("input", "bootstrap")
+STRESSED = ("input", "flip", "bootstrap")
+STRESS_SHOWN = 40
 FLOOR_DBFS = -170
 WIDTH = 6.4
 DPI = 100
@@ -244,7 +245,7 @@ def stress(runs, out, revision):
         views.add(view_of(folder))
     names = sorted(tables["tt"])
     if not names:
-        raise MeasurementError("the stress table at tt lists no input or bootstrap device")
+        raise MeasurementError("the stress table at tt lists no input, flip switch or bootstrap device")
     for corner, table in tables.items():
         if sorted(table) != names:
             raise MeasurementError(f"the stress table at {corner} lists other devices than at tt")
@@ -252,6 +253,7 @@ def stress(runs, out, revision):
         raise MeasurementError("the stress runs of the four corners were not made on the same view")
     view = views.pop()
     names.sort(key=lambda name: max(table[name] for table in tables.values()))
+    names = names[-STRESS_SHOWN:]
 
     figure, axis = plt.subplots(figsize=(WIDTH, 1.2 + 0.13 * len(names)))
     rows = np.arange(len(names))
@@ -264,7 +266,8 @@ def stress(runs, out, revision):
     axis.set_xlabel("largest of |vgs|, |vgd|, |vds| less vdd (mV)")
     axis.grid(axis="x", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
-    axis.set_title(f"Peak stress of the input and bootstrap devices ({view}), revision {revision}", fontsize=9)
+    axis.set_title(f"Peak stress of the {len(names)} most stressed input and flip devices ({view}), revision {revision}",
+                   fontsize=9)
     figure.tight_layout()
     return save(figure, out / "stress.png", f"peak stress above vdd of the bootstrap devices ({view}) at four corners", revision)
 

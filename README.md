@@ -12,33 +12,37 @@ vinp --Rs--[boot_switch]--botp--||Cs--topp---+--[OTA]--+-- voutp -- 2 pF
 
 The summing nodes are reset to vr and the two outputs are shorted together during p1e. The sample is taken when p1e opens, so the input switch's signal-dependent charge never reaches the summing nodes. vr is an internal level of 1.01 to 1.09 V from the bias cell that follows the input pair's Vgs plus the cascoded tail's saturation voltage, so in hold the summing nodes sit where the OTA's first stage has its headroom, whatever the converter's vcm. The outputs are never tied to vcm, so the CMFB keeps control of the output common mode in both phases and vcm carries no DC current from the OTA. An NMOS on p1e also shorts the OTA's first-stage outputs in track, so no hold starts from the previous sample.
 
-The OTA has an NMOS input pair on a short tail under a cascode, cascoded PMOS loads with their own common-mode sense, a PMOS second stage with NMOS sinks and Miller compensation with Rz. The CMFB node drives the sinks, so the common-mode path inverts once. The input switches and the sampling capacitors form the drawn core, sh_core, which `layout/sh_core.tcl` draws in Magic from the kit's devices: two mirrored bootstrap cells and a 2 by 4 common-centroid array of 0.5 pF units in a ring of dummies, with the summing nodes on metal4 over the array (doc/sh_core_layout.png, made by `python3 -m klaxon.plots`). It is 22,833 µm² in area.
+The OTA has an NMOS input pair on a short tail under a cascode, cascoded PMOS loads with their own common-mode sense, a PMOS second stage with NMOS sinks and Miller compensation with Rz. The CMFB node drives the sinks, so the common-mode path inverts once. The input switches and the sampling capacitors form the drawn core, sh_core, which `layout/sh_core.tcl` draws in Magic from the kit's devices: two mirrored bootstrap cells and a 2 by 4 common-centroid array of 0.5 pF units in a ring of dummies, with the summing nodes on metal4 over the array (doc/sh_core_layout.png, made by `python3 -m klaxon.plots`). It is 22,434 µm² in area. The OTA (`layout/ota.tcl`, 37,860 µm²) is drawn as rows of single fingers, each in its own ring: the input pair as a common centroid of eleven fingers a side with dummies, loads, load cascodes, sinks and second stage interdigitated, the tail and its cascode beside the pair, and the Miller capacitors, Rz, the sense resistors and the output loads mirrored on either side (doc/ota_layout.png). The flip switches (`layout/flip_switches.tcl`, 14,890 µm²) hold the two gate boosters with the summing-node resets and the output short above a bus channel and the two flip switches mirrored below it (doc/flip_switches_layout.png). Each drawn block has a configuration of its own with one row on the block alone: the OTA's open-loop gain at both ends of the summing-node span, at least 66 dB, and the flip switch's on-resistance with the outputs at vcm ± 0.3 V, at most 200 Ω, which adds 1% to the hold loop's time constant. The CMFB and the bias are simulated from their schematics with estimated wire loads.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of revision 43014c8 on a clean clone (`.ci/run`, both configurations SIGNOFF PASS). sh_core is simulated from its extraction (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. The model rows come from the real-number model that the same run fitted at each corner (see Model). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners of the limits file. Noise is taken at 85 C at every corner, so ss_cold and ss_hot give the same figure. Every binding row is met at every corner. doc/datasheet.md is the reference manual, with Min/Typ/Max, the view of every figure and the curves.
+Every figure below comes from the whole sign-off run of revision 279beab on a clean clone (`.ci/run`). sh_core, the OTA and the flip switches are simulated from their extractions (Magic, capacitance only), and the CMFB and the bias from their schematics with estimated wire loads. The three drawn configurations gave SIGNOFF PASS. klaxon_hold met every row and failed only on a pending row for the noise that nothing failed under any more, which revision 2d425ce removes. The model rows come from the real-number model that the same run fitted at each corner (see Model). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners of the limits file. Noise is taken at 85 C and at both ends of the supply range at every corner, and the column gives the worse of the two. Every binding row is met at every corner. doc/datasheet.md is the reference manual, with Min/Typ/Max, the view of every figure and the curves.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| SFDR, 1.2 Vpp at 2.383 MHz (dB) | ≥ 66 | 107.6 | 103.9 | 98.7 | 114.4 | met |
-| SFDR, input common mode 0.85 V / 0.95 V (dB), the project's own row | ≥ 66 | 107.2 / 108.7 | 102.7 / 104.2 | 98.9 / 98.3 | 113.5 / 114.8 | met |
-| Settling to 0.6 mV after the hold edge, both ends of the input common mode (ns) | ≤ 80 | 47.8 | 70.1 | 57.1 | 41.7 | met |
-| Supply spur, 50 mVpp at 1.1 MHz, worst of 5 mismatch samples (dBFS) | ≤ -60 | -84.9 | -76.2 | -75.8 | -89.3 | met |
-| Sampled noise at 85 C, estimate from .noise (µV rms) | ≤ 150 | 141.9 | 135.7 | 135.7 | 148.7 | met |
-| Supply current (mA) | ≤ 1.1 at tt | 0.803 | | | | met |
-| Phase margin of the hold loop (degrees) | ≥ 55 | 73.3 | 73.8 | 70.8 | 77.8 | met |
-| Phase margin of the common-mode loop (degrees) | ≥ 55 | 98.6 | 96.1 | 99.2 | 99.2 | met |
-| Bootstrap stress above vdd, all-zero start (mV) | ≤ 100 | 14.2 | 88.6 | 54.5 | 11.2 | met |
-| Bias current after a supply ramp, 1 µs and 100 µs (µA) | 3 to 30 | 12.0 | 8.5 | 11.3 | 12.8 | met |
-| Bias up after the end of a 1 µs ramp (µs), the project's own row | ≤ 1 | 0.15 | 0.48 | 0.25 | 0.06 | met |
-| Output common mode at the sample against vcm (mV), the project's own row | ≤ 30 | 3.3 | 5.9 | 9.1 | 4.2 | met |
-| Average vcm current (µA), the project's own row | ≤ 5 | 3.2 | 2.8 | 2.9 | 3.6 | met |
-| Offset, 3 sigma about the mean of 5 mismatch samples (mV) | reported | -2.5 to 1.2 | | | | |
-| Gain error (%) | reported | -0.073 | -0.072 | -0.092 | -0.081 | |
-| Model against transistor SFDR, bin 61 of 128, model noise off (dB) | ≤ 3 | 2.68 | 1.75 | 2.41 | 0.38 | met |
-| Model SFDR, 4096 points at bin 1951, with noise (dB) | ≥ 72 at tt, stretch | 92.9 | 93.2 | 93.2 | 92.5 | met |
-| Model SFDR at tt (dB), the project's own row | ≥ 66 | 92.9 | | | | met |
-| Core alone: SFDR of the sample held on Cs, extracted (dB) | ≥ 66 | 73.0 | 73.3 | 75.7 | 76.8 | met |
+| SFDR, 1.2 Vpp at 2.383 MHz (dB) | ≥ 66 | 105.1 | 102.5 | 88.1 | 108.9 | met |
+| SFDR, input common mode 0.85 V / 0.95 V (dB), the project's own row | ≥ 66 | 104.9 / 104.2 | 100.2 / 104.6 | 88.6 / 88.0 | 108.8 / 108.6 | met |
+| Settling to 0.6 mV after the hold edge, both ends of the input common mode (ns) | ≤ 80 | 37.0 | 56.4 | 43.5 | 35.0 | met |
+| Supply spur, 50 mVpp at 1.1 MHz, worst of 5 mismatch samples (dBFS) | ≤ -60 | -82.9 | -74.7 | -74.8 | -84.6 | met |
+| Sampled noise at 85 C, 1.62 V and 1.98 V, estimate from .noise (µV rms) | ≤ 150 | 123.9 | 117.0 | 117.0 | 131.7 | met |
+| Supply current (mA) | ≤ 1.1 at tt | 0.889 | | | | met |
+| Phase margin of the hold loop (degrees) | ≥ 55 | 73.9 | 74.0 | 70.4 | 80.3 | met |
+| Phase margin of the common-mode loop (degrees) | ≥ 55 | 89.8 | 88.4 | 91.9 | 87.8 | met |
+| Bootstrap stress above vdd, all-zero start (mV) | ≤ 100 | 15.7 | 86.9 | 60.2 | 11.4 | met |
+| Bias current after a supply ramp, 1 µs and 100 µs (µA) | 3 to 30 | 12.0 | 8.5 | 11.2 | 12.8 | met |
+| Bias up after the end of a 1 µs ramp (µs), the project's own row | ≤ 1 | 0.17 | 0.52 | 0.29 | 0.08 | met |
+| Output common mode at the sample against vcm (mV), the project's own row | ≤ 30 | 8.5 | 8.3 | 13.8 | 5.9 | met |
+| Average vcm current (µA), the project's own row | ≤ 5 | 3.2 | 2.7 | 2.8 | 3.5 | met |
+| Offset, 3 sigma about the mean of 5 mismatch samples (mV) | reported | -6.7 to 5.5 | | | | |
+| Gain error (%) | reported | -0.110 | -0.127 | -0.177 | -0.126 | |
+| Model against transistor SFDR, bin 61 of 128, model noise off (dB) | ≤ 3 | 1.07 | 1.81 | 1.06 | 0.61 | met |
+| Model SFDR, 4096 points at bin 1951, with noise (dB) | ≥ 72 at tt, stretch | 94.1 | 94.5 | 87.1 | 93.5 | met |
+| Model SFDR at tt (dB), the project's own row | ≥ 66 | 94.1 | | | | met |
+| Core alone: SFDR of the sample held on Cs, extracted (dB) | ≥ 66 | 72.5 | 72.7 | 74.8 | 76.8 | met |
+| OTA alone: open-loop gain at vr ± 90 mV, extracted (dB), the project's own row | ≥ 66 | 71.8 | 68.9 | 69.5 | 72.0 | met |
+| Flip switch alone: on-resistance at vcm ± 0.3 V, extracted (Ω), the project's own row | ≤ 200 | 80.7 | 96.7 | 126.9 | 41.0 | met |
+
+The noise row carries 12% of margin at its worst case (ff, 1.62 V, 85 C), and the settling 29% at ss_cold. The OTA's own gain row has 2.9 dB. The error budget (`python3 -m klaxon.budget --hold` on the loop testbench run at ff, 1.62 V and 85 C with the OTA and the flip switches extracted, `signoff sim signoff/klaxon_hold.toml loop --corner ff_cold --at temp=85 --at vdd=1.62`, revision 279beab) gives 132.8 µV of noise against 131.7 µV from the noise testbench, and 62.8 ns of settling at ss_cold against 56.4 ns.
 
 The core's own row comes from `signoff run signoff/sh_core.toml` in the same run, which also passes DRC (Magic and KLayout) with no error and LVS with a match. Its figure is the voltage across each sampling capacitor, which includes the share of the input switch's turn-off charge that the floating bottom plate passes to the top plate's parasitic, so it reads well below the whole circuit, where the summing node's charge is what reaches the output.
 
@@ -55,7 +59,22 @@ The extraction moves the SFDR by at most 6 dB, far above the limit, and the othe
 
 The extraction added 24 mV of stress at ss_cold in that revision, on the input bootstraps' M9 and M13 at turn-off, and about 1.3 dB to the spur at the slow corners.
 
-The stress row's figure is the worst peak of the whole 2 µs run from an all-zero start, and at every corner it recurs in steady state after the first microsecond. The worst devices are the input bootstraps' x17 (M13) at the slow corners and M7 of a CMFB booster at tt and ff_cold. The input bootstraps' gate net runs on one metal3 track, which gives it 12.6 fF of wiring in the extraction, about 54 fF in all with the devices' own, and a charge-sharing ratio k of about 0.87 at ff_cold with the MIM low, inside the 55 fF that the plan allows (doc/failures.rst). vr at the sample is 1.062, 1.010, 1.091 and 1.035 V at the four corners, and the reset booster pulls it 0.25 to 0.56 mV below its mean. The loop testbench of revision fd53942 also gave the open-loop gain at vr - 90 mV and vr + 90 mV, 68.4 dB at the least (ss_cold, top of the span), and the inner common-mode loop gain, 0.137 at the most (ss_cold, bottom of the span) against 0.5.
+The OTA and the flip switches were compared in the same way, each drawn block extracted alone with the other from its schematic, by `signoff sim signoff/klaxon_hold.toml BENCH --corner CORNER` at one corner each (settling with `--samples 0`). The schematic column is revision 7418a91, where both were schematics. The OTA column is revision bc0078c and the flip-switch column revision b9707e4, before the two were joined. The flip switch's own row comes from `signoff sim signoff/flip_switches.toml flip` with and without `--schematic` at revision b9707e4.
+
+| Figure | Corner | Schematic | OTA extracted | Flip switches extracted |
+|---|---|---|---|---|
+| Noise at 85 C and 1.62 V (µV) | ff_cold | 134.8 | 132.0 | 134.5 |
+| Settling (ns) | ss_cold | 51.7 | 54.2 | 54.0 |
+| Settling (ns) | ss_hot | 41.5 | 43.3 | |
+| Phase margin of the hold loop (degrees) | ss_cold | 75.0 | 74.0 | 75.0 |
+| Phase margin of the common-mode loop (degrees) | ss_cold | 94.0 | 88.4 | 94.0 |
+| Supply current (mA) | tt | 0.886 | 0.888 | |
+| Bootstrap stress above vdd (mV) | ss_cold | 88.4 | | 84.3 |
+| Flip switch on-resistance (Ω) | tt / ss_cold / ss_hot / ff_cold | 81.8 / 90.1 / 119.2 / 46.9 | | 80.7 / 96.7 / 126.9 / 41.0 |
+
+Magic extracts about 77 fF between metal3 and metal4 inside every 30 µm MIM unit besides the device, which adds 318 fF to each side's Miller capacitance. With about 41.5 fF on each summing node and 240 fF on each first-stage output, the crossover at ss_cold falls from 24.0 to 22.4 MHz, the settling grows by about 2.5 ns and the noise falls a little. The flip switches first read 163.7 mV of stress at ss_cold once drawn, from pgate's wiring in the bootstrap cell, which the layout now keeps to 2.5 fF (doc/failures.rst). The whole sign-off run above joins all three extractions.
+
+The stress row's figure is the worst peak of the whole 2 µs run from an all-zero start. In the run of revision 279beab every worst device lies in the extracted flip switches. At the slow corners the peak comes during start-up (86.9 mV at ss_cold, on the extracted device x54), and after the first microsecond the worst is 79.3 mV (x10). At tt and ff_cold the peak recurs in steady state (x51). The input bootstraps' gate net runs on one metal3 track, which gives it 12.6 fF of wiring in the extraction, about 54 fF in all with the devices' own, and a charge-sharing ratio k of about 0.87 at ff_cold with the MIM low, inside the 55 fF that the plan allows (doc/failures.rst). vr at the sample is 1.062, 1.010, 1.091 and 1.035 V at the four corners, and the reset booster pulls it 0.25 to 0.56 mV below its mean. The loop testbench of revision fd53942 also gave the open-loop gain at vr - 90 mV and vr + 90 mV, 68.4 dB at the least (ss_cold, top of the span), and the inner common-mode loop gain, 0.137 at the most (ss_cold, bottom of the span) against 0.5.
 
 Each block's testbench was run, on revision 7f1da8e with 6.0 pF Miller capacitors, at the four crossings of the specification's ranges (ss at 1.98 V and -40 C, ff at 1.62 V and 85 C, and each process with the opposite passives), as doc/crossings.rst records with every figure. Every block works there. With the replica sink of the bias narrowed to 0.96 µm the CMFB testbench settles within 5.7 mV of vcm at every corner and crossing, and `make cmrecovery` returns the whole IP to within 3.0 mV at ff_cold and 7.3 mV at ss_cold (both from the schematics of revision 7dbf12b).
 
@@ -86,25 +105,26 @@ No parameter value is written in the model or committed. The model testbench (be
 | NOISE_RMS | benches/noise.sp | the .noise estimate of the sample, track and hold, at 85 C as the specification states the noise |
 | SUPPLY_GAIN | benches/noise.sp | ac from vdd to the differential output in the hold operating point at 1.1 MHz, from the same deck at 85 C |
 
-The model's fitted figures of the sign-off run of revision 43014c8:
+The model's fitted figures of the sign-off run of revision 279beab:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Ron at 0.9 V (Ω) and its span over 0.6 to 1.2 V (Ω) | 82.2, 6.2 | 90.2, 11.4 | 119.1, 13.4 | 47.3, 2.4 |
 | SAMPLING_CAP (pF) | 2.000 | 2.256 | 2.256 | 1.758 |
-| Loop gain at zero output, 1/INVERSE_GAIN_0 (dB) | 63.4 | 63.9 | 61.1 | 62.2 |
-| CROSSOVER, SECOND_POLE (MHz) | 25.1, 83.7 | 19.6, 67.5 | 20.1, 57.7 | 31.9, 147.5 |
-| SLEW_RATE, differential (V/µs) | 20.3 | 12.9 | 17.7 | 23.3 |
-| RESET_TAU (ns) | 8.2 | 7.8 | 19.9 | 5.9 |
-| NOISE_RMS at 85 C (µV) | 141.9 | 135.7 | 135.7 | 148.7 |
-| Transistor SFDR, bin 61 of 128 (dB) | 107.6 | 103.9 | 98.7 | 114.4 |
-| Model SFDR, bin 61 of 128, noise off (dB) | 110.3 | 105.6 | 101.1 | 114.7 |
-| model_agreement, the gap (dB) | 2.68 | 1.75 | 2.41 | 0.38 |
-| Model SFDR, SNDR (dB) and ENOB, 4096 points at bin 1951, noise on | 92.9, 69.5, 11.25 | 93.2, 69.9, 11.31 | 93.2, 69.8, 11.31 | 92.5, 69.1, 11.18 |
+| Loop gain at zero output, 1/INVERSE_GAIN_0 (dB) | 59.6 | 60.4 | 55.2 | 58.3 |
+| CROSSOVER, SECOND_POLE (MHz) | 28.7, 99.3 | 22.3, 77.6 | 22.7, 63.8 | 37.0, 215.9 |
+| SLEW_RATE, differential (V/µs) | 25.3 | 16.1 | 22.1 | 29.5 |
+| RESET_TAU (ns) | 9.9 | 8.3 | 23.5 | 5.9 |
+| NOISE_RMS at 85 C (µV) | 123.4 | 117.0 | 117.0 | 131.1 |
+| SUPPLY_GAIN (dB) | -108.2 | -111.1 | -111.1 | -111.8 |
+| Transistor SFDR, bin 61 of 128 (dB) | 105.1 | 102.5 | 88.1 | 108.9 |
+| Model SFDR, bin 61 of 128, noise off (dB) | 106.1 | 104.3 | 89.1 | 109.5 |
+| model_agreement, the gap (dB) | 1.07 | 1.81 | 1.06 | 0.61 |
+| Model SFDR, SNDR (dB) and ENOB, 4096 points at bin 1951, noise on | 94.1, 70.7, 11.45 | 94.5, 71.1, 11.53 | 87.1, 71.0, 11.50 | 93.5, 70.2, 11.36 |
 
-SUPPLY_GAIN reads below 1e-12 at every corner, because without mismatch the two halves of the hold operating point are equal, so the model carries no supply spur. The spur testbench's mismatch samples carry it instead.
+SUPPLY_GAIN now reads about -110 dB at every corner. Without mismatch the two halves of the schematic's hold operating point are equal and it had read below 1e-12 (revision 43014c8); the extracted OTA and flip switches are not exactly symmetric, so a small coupling remains. The spur testbench's mismatch samples still carry most of the supply spur, which the model does not reproduce.
 
-model_agreement compares like with like. The model testbench runs the sfdr testbench's own deck at the same corner in the same sign-off run (sh_core extracted, tone at bin 61 of 128, six periods skipped) and the model at the same tone and record length, sampled at the same instant (195.5 ns, 95 ns after the p2 edge), with its noise off. The model reads 0.3 to 2.7 dB above the transistors, so it leaves out a share of the distortion. The largest gap is 2.68 dB at tt, 0.32 dB inside the limit. In the transistor record the third harmonic sets the SFDR at every corner. A Python copy of the model's equations, run on a fit of the circuit of revision fd53942 at tt, gave -111.5 dBc from the hold transfer alone and -118.9 dBc from the switch resistance alone, so the model's third harmonic comes mostly from the hold. The held output after a step also depends on the previous sample, because the output short leaves part of it at the end of track (RESET_TAU is 20 ns at ss_hot). A staircase that held each level for two periods, run outside signoff at ss_hot on the circuit of revision fd53942, read up to 0.26 mV between the first and second sample of a level, and its second samples gave a third harmonic 5 dB higher than the first. The hold staircase therefore steps between levels of opposite sign, as the tone at bin 61 of 128 does, and the fitted loop gain holds that memory for tones near half the sample rate. At low input frequencies the model keeps the same transfer, so its SFDR there is an estimate. Ron is fitted from boot_switch's schematic while the transistor run uses the extracted core, whose switch has the same devices.
+model_agreement compares like with like. The model testbench runs the sfdr testbench's own deck at the same corner in the same sign-off run (sh_core, the OTA and the flip switches extracted, tone at bin 61 of 128, six periods skipped) and the model at the same tone and record length, sampled at the same instant (195.5 ns, 95 ns after the p2 edge), with its noise off. The model reads 0.6 to 1.8 dB above the transistors in the run of revision 279beab, so it leaves out a share of the distortion. The largest gap is 1.81 dB at ss_cold, against 2.68 dB at tt with the OTA from its schematic (revision 43014c8). In the transistor record the third harmonic sets the SFDR at every corner. A Python copy of the model's equations, run on a fit of the circuit of revision fd53942 at tt, gave -111.5 dBc from the hold transfer alone and -118.9 dBc from the switch resistance alone, so the model's third harmonic comes mostly from the hold. The held output after a step also depends on the previous sample, because the output short leaves part of it at the end of track (RESET_TAU is 20 ns at ss_hot). A staircase that held each level for two periods, run outside signoff at ss_hot on the circuit of revision fd53942, read up to 0.26 mV between the first and second sample of a level, and its second samples gave a third harmonic 5 dB higher than the first. The hold staircase therefore steps between levels of opposite sign, as the tone at bin 61 of 128 does, and the fitted loop gain holds that memory for tones near half the sample rate. At low input frequencies the model keeps the same transfer, so its SFDR there is an estimate. Ron is fitted from boot_switch's schematic while the transistor run uses the extracted core, whose switch has the same devices.
 
 ### Numerical floor of the sfdr testbench
 
@@ -142,20 +162,24 @@ Without noise the SFDR falls by 2 dB for each dB of level, as a third harmonic d
 
 ## CPU time
 
-The CPU time of each run was read from its run folder in the whole sign-off run above, where every run had a core of its own. The two configurations take about 126 CPU minutes in all (105 for the rows of klaxon_hold, about 12 for its planted faults, which refit the model at tt on a clean and a faulted copy, and 8.6 for the core testbench), and `.ci/run` took about 25 minutes of wall time on 8 cores, against a budget of 180 CPU minutes.
+The CPU time of each run was read from its run folder (the time from its deck to its last file) in the whole sign-off run of revision 279beab above, where every run had a core of its own on 8 cores. The four configurations take about 165 CPU minutes in all, and `time` gave 162 minutes of user time for the whole `.ci/run`, which took 31.2 minutes of wall time on 8 cores. Drawing the OTA and the flip switches made the whole-IP testbenches about 40% slower than with sh_core alone extracted (126 CPU minutes at revision 43014c8), because every finger of the drawn blocks is its own device in the extraction (248 in the OTA against 31 in its schematic).
 
-| Testbench | Runs in a whole sign-off | CPU minutes of one run at tt | CPU minutes in all |
-|---|---|---|---|
-| sfdr (centre and both ends of the input common mode) | 12 | 3.2 to 3.8 | 41.8 |
-| spur (5 mismatch samples) | 20 | 1.4 to 1.6 | 27.8 |
-| model (block fits, transistor sfdr deck, model build and runs) | 4 | 6.0 | 24.5 |
-| core (sh_core alone) | 4 | 2.2 | 8.6 |
-| settling (and 5 mismatch samples at tt) | 9 | 0.4 to 0.6 | 4.4 |
-| stress | 4 | 0.5 | 2.4 |
-| loop | 4 | 0.5 | 2.2 |
-| noise | 4 | 0.2 | 1.0 |
-| current | 4 | 0.2 | 0.7 |
-| startup | 4 | 0.03 | 0.1 |
+| Testbench | Runs in a whole sign-off | CPU minutes in all |
+|---|---|---|
+| sfdr (centre and both ends of the input common mode) | 12 | 58.8 |
+| spur (5 mismatch samples) | 20 | 42.4 |
+| model (block fits, transistor sfdr deck, model build and runs) | 4 | 29.5 |
+| planted faults of klaxon_hold (model refit at tt, startup) | 2 | about 14 |
+| settling (and 5 mismatch samples at tt) | 9 | 6.4 |
+| loop | 4 | 4.5 |
+| noise (both ends of the supply) | 8 | 3.5 |
+| core (sh_core alone) | 4 | 3.0 |
+| stress | 4 | 3.0 |
+| current | 4 | 1.2 |
+| OTA gain and flip switch resistance, with their layout fault | 8 | 0.4 |
+| startup | 4 | 0.3 |
+
+@CI2CORES@
 
 ## Ports
 
@@ -191,7 +215,7 @@ make test
 
 `make signoff` runs the whole sign-off of both configurations and `.ci/run` runs everything that CI runs. The block testbenches take their corner from make's CORNER (tt, ss_cold, ss_hot, ff_cold and the crossings below): `make checks CORNER=ss_cold` runs each block's testbench, `make switches CORNER=ss_cold` prints each switch's resistance against its limit, `make cmrecovery CORNER=ss_cold` starts the whole IP from a 50 mV common-mode offset and from both rails, and `make crossings` runs the block testbenches at the four crossings. `make modelfit` runs the model testbench at tt, `make modelsweeps` the model's long records, `make sfdrfloor` the numerical floor of the sfdr testbench, and `make plots REVISION=... RUNS=...` draws the datasheet's curves from a whole sign-off run (`python3 -m klaxon.plots`).
 
-Three faults are planted by signoff in a copy of the project, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug. The bias start-up pull-up with its gate on vdd leaves the bias off, which the startup row catches at every corner. The bootstrap capacitor C3 of boot_switch with its bottom plate returned to the switch input instead of cbot leaves the switch's gate drive to follow the input: the model testbench refits the model at tt from the faulted block, its switch resistance runs from 0.4 to 17 kΩ, and the project's row model_sfdr_typical catches it (32.7 dB against 66 dB in the sign-off run of revision 43014c8). A unit capacitor of the core whose bottom plate is drawn on the far track lands on botn, which LVS of sh_core catches.
+Four faults are planted by signoff in a copy of the project, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug. The bias start-up pull-up with its gate on vdd leaves the bias off, which the startup row catches at every corner. The bootstrap capacitor C3 of boot_switch with its bottom plate returned to the switch input instead of cbot leaves the switch's gate drive to follow the input: the model testbench refits the model at tt from the faulted block, its switch resistance runs from 0.4 to 17 kΩ, and the project's row model_sfdr_typical catches it (32.7 dB against 66 dB in the sign-off run of revision 43014c8). A unit capacitor of the core whose bottom plate is drawn on the far track lands on botn, which LVS of sh_core catches. In the OTA's layout the outermost A finger of the input pair and its centroid partner take each other's gate, which LVS of the OTA catches.
 
 ## Files
 

@@ -21,7 +21,8 @@ The summing nodes are reset to vr, an internal level of 1.01 to 1.09 V that foll
 - flip-around sampling on 2 pF MIM capacitors, unity gain without capacitor matching
 - two-stage Miller OTA with a switched-capacitor CMFB and its own reference level vr
 - beta-multiplier bias with start-up, up within 1 µs of the end of a 1 µs supply ramp
-- drawn core (input switches and sampling capacitors) of 22,833 µm², capacitors in a 2 by 4 common-centroid array with dummies
+- drawn core (input switches and sampling capacitors) of 22,434 µm², capacitors in a 2 by 4 common-centroid array with dummies
+- drawn OTA of 37,860 µm², input pair in a common centroid with dummies, and drawn flip switches of 14,890 µm²
 
 ## Ports
 
@@ -72,28 +73,32 @@ Every figure below is given at four corners. The resistor and capacitor corners 
 
 ## Characteristics
 
-Min, Typ and Max are taken over the four corners, and Typ is the tt corner. The View column says what was simulated: extracted means that the core (input switches and sampling capacitors) is the capacitance-only Magic extraction of its layout and every other cell is its schematic with estimated wire loads, and schematic means that every cell is its schematic. The Run column gives the revision and the testbench of the sign-off run. The input tone is coherent at bin 61 of 128 (2.383 MHz) and the input common mode is 0.9 V unless the conditions say otherwise.
+Min, Typ and Max are taken over the four corners, and Typ is the tt corner. The View column says what was simulated: extracted means that the core (input switches and sampling capacitors), the OTA and the flip switches are the capacitance-only Magic extractions of their layouts and the CMFB and the bias are their schematics with estimated wire loads, and schematic means that every cell is its schematic. The Run column gives the revision and the testbench of the sign-off run. The input tone is coherent at bin 61 of 128 (2.383 MHz) and the input common mode is 0.9 V unless the conditions say otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| SFDR | 1.2 Vpp differential | 98.7 | 107.6 | 114.4 | dB | ≥ 66 | extracted | 43014c8, sfdr |
-| SFDR | input common mode 0.85 V | 98.9 | 107.2 | 113.5 | dB | ≥ 66 | extracted | 43014c8, sfdr |
-| SFDR | input common mode 0.95 V | 98.3 | 108.7 | 114.8 | dB | ≥ 66 | extracted | 43014c8, sfdr |
-| Settling time | full-scale hold, to ± 0.6 mV (0.05% of full scale), input common mode 0.85 V and 0.95 V | 41.7 | 47.8 | 70.1 | ns | ≤ 80 | extracted | 43014c8, settling |
-| Supply spur | 50 mVpp ripple at 1.1 MHz on vdd, worst of 5 mismatch samples | -89.3 | -84.9 | -75.8 | dBFS | ≤ -60 | extracted | 43014c8, spur |
-| Sampled output noise | differential, rms, at 85 C, an estimate from .noise | 135.7 | 141.9 | 148.7 | µV | ≤ 150 | extracted | 43014c8, noise |
-| Supply current | average at 5 MS/s, tt only | | 0.803 | | mA | ≤ 1.1 at tt | extracted | 43014c8, current |
-| vcm current | average, vcm from 1 kΩ with 10 pF to vss | 2.8 | 3.2 | 3.6 | µA | ≤ 5 | extracted | 43014c8, current |
-| Output common mode | at the sample, against vcm, full-scale tone | 3.3 | 3.3 | 9.1 | mV | ≤ 30 | extracted | 43014c8, sfdr |
-| Phase margin, hold loop | by loop-breaking | 70.8 | 73.3 | 77.8 | degrees | ≥ 55 | extracted | 43014c8, loop |
-| Phase margin, common-mode loop | by loop-breaking, in hold | 96.1 | 98.6 | 99.2 | degrees | ≥ 55 | extracted | 43014c8, loop |
-| Bootstrap stress | peak \|vgs\|, \|vgd\| or \|vds\| above vdd, 1 ns edges, from an all-zero start | 11.2 | 14.2 | 88.6 | mV | ≤ 100 | extracted | 43014c8, stress |
-| Bias current | after a supply ramp of 1 µs and of 100 µs | 8.5 | 12.0 | 12.8 | µA | 3 to 30 | schematic | 43014c8, startup |
-| Bias start-up time | from the end of a 1 µs supply ramp to 90% of the final bias current | 0.06 | 0.15 | 0.48 | µs | ≤ 1 | schematic | 43014c8, startup |
-| Offset | differential, untrimmed, 3 sigma about the mean of 5 mismatch samples, tt only | -2.5 | | 1.2 | mV | reported | extracted | 43014c8, settling |
-| Gain error | against unity, untrimmed | -0.092 | -0.073 | -0.072 | % | reported | extracted | 43014c8, settling |
-| Core SFDR | sample across each sampling capacitor of the core alone, 1.2 Vpp differential | 73.0 | 73.0 | 76.8 | dB | ≥ 66 | extracted | 43014c8, core |
-| Core area | drawn core | | 22,833 | | µm² | | layout | 43014c8, make layout |
+| SFDR | 1.2 Vpp differential | 88.1 | 105.1 | 108.9 | dB | ≥ 66 | extracted | 279beab, sfdr |
+| SFDR | input common mode 0.85 V | 88.6 | 104.9 | 108.8 | dB | ≥ 66 | extracted | 279beab, sfdr |
+| SFDR | input common mode 0.95 V | 88.0 | 104.2 | 108.6 | dB | ≥ 66 | extracted | 279beab, sfdr |
+| Settling time | full-scale hold, to ± 0.6 mV (0.05% of full scale), input common mode 0.85 V and 0.95 V | 35.0 | 37.0 | 56.4 | ns | ≤ 80 | extracted | 279beab, settling |
+| Supply spur | 50 mVpp ripple at 1.1 MHz on vdd, worst of 5 mismatch samples | -84.6 | -82.9 | -74.7 | dBFS | ≤ -60 | extracted | 279beab, spur |
+| Sampled output noise | differential, rms, at 85 C, vdd 1.62 V and 1.98 V, an estimate from .noise | 116.1 | 123.9 | 131.7 | µV | ≤ 150 | extracted | 279beab, noise |
+| Supply current | average at 5 MS/s, tt only | | 0.889 | | mA | ≤ 1.1 at tt | extracted | 279beab, current |
+| vcm current | average, vcm from 1 kΩ with 10 pF to vss | 2.7 | 3.2 | 3.5 | µA | ≤ 5 | extracted | 279beab, current |
+| Output common mode | at the sample, against vcm, full-scale tone | 5.9 | 8.5 | 13.8 | mV | ≤ 30 | extracted | 279beab, sfdr |
+| Phase margin, hold loop | by loop-breaking | 70.4 | 73.9 | 80.3 | degrees | ≥ 55 | extracted | 279beab, loop |
+| Phase margin, common-mode loop | by loop-breaking, in hold | 87.8 | 89.8 | 91.9 | degrees | ≥ 55 | extracted | 279beab, loop |
+| Bootstrap stress | peak \|vgs\|, \|vgd\| or \|vds\| above vdd, 1 ns edges, from an all-zero start | 11.4 | 15.7 | 86.9 | mV | ≤ 100 | extracted | 279beab, stress |
+| Bias current | after a supply ramp of 1 µs and of 100 µs | 8.5 | 12.0 | 12.8 | µA | 3 to 30 | schematic | 279beab, startup |
+| Bias start-up time | from the end of a 1 µs supply ramp to 90% of the final bias current | 0.08 | 0.17 | 0.52 | µs | ≤ 1 | schematic | 279beab, startup |
+| Offset | differential, untrimmed, 3 sigma about the mean of 5 mismatch samples, tt only | -6.7 | | 5.5 | mV | reported | extracted | 279beab, settling |
+| Gain error | against unity, untrimmed | -0.177 | -0.110 | -0.110 | % | reported | extracted | 279beab, settling |
+| Core SFDR | sample across each sampling capacitor of the core alone, 1.2 Vpp differential | 72.5 | 72.5 | 76.8 | dB | ≥ 66 | extracted | 279beab, core |
+| OTA open-loop gain | differential, 1 kHz, inputs at vr - 90 mV and vr + 90 mV, the lesser | 68.9 | 71.8 | 72.0 | dB | ≥ 66 | extracted | 279beab, gain |
+| Flip switch on-resistance | in hold, outputs at vcm - 0.3 V and vcm + 0.3 V, the greater | 41.0 | 80.7 | 126.9 | Ω | ≤ 200 | extracted | 279beab, flip |
+| Core area | drawn core | | 22,434 | | µm² | | layout | 279beab, make layout |
+| OTA area | | | 37,860 | | µm² | | layout | 279beab, make layout |
+| Flip switches area | | | 14,890 | | µm² | | layout | 279beab, make layout |
 
 ### Model
 
@@ -101,10 +106,10 @@ The real-number SystemVerilog model in model/ is fitted at each corner from bloc
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| Model against transistor SFDR | bin 61 of 128, magnitude of the difference | 0.38 | 2.68 | 2.68 | dB | ≤ 3 | model and extracted | 43014c8, model |
-| Model SFDR | 4096 points, bin 1951, with noise | 92.5 | 92.9 | 93.2 | dB | ≥ 72 at tt, stretch | model | 43014c8, model |
-| Model SNDR | 4096 points, bin 1951, with noise | 69.1 | 69.5 | 69.9 | dB | | model | 43014c8, model |
-| Model ENOB | 4096 points, bin 1951, with noise | 11.18 | 11.25 | 11.31 | bits | | model | 43014c8, model |
+| Model against transistor SFDR | bin 61 of 128, magnitude of the difference | 0.61 | 1.07 | 1.81 | dB | ≤ 3 | model and extracted | 279beab, model |
+| Model SFDR | 4096 points, bin 1951, with noise | 87.1 | 94.1 | 94.5 | dB | ≥ 72 at tt, stretch | model | 279beab, model |
+| Model SNDR | 4096 points, bin 1951, with noise | 70.2 | 70.7 | 71.1 | dB | | model | 279beab, model |
+| Model ENOB | 4096 points, bin 1951, with noise | 11.36 | 11.45 | 11.53 | bits | | model | 279beab, model |
 
 SFDR, SNDR and ENOB against input level and against input frequency at tt, 4096 points, from the model fitted at tt in the run of revision 43014c8 (`make modelsweeps`):
 
@@ -134,26 +139,34 @@ The tone is at bin 1951 (2.3816 MHz) for the level sweep, and at 0 dBFS for the 
 
 Without noise the SFDR falls by 2 dB for each dB of level, as a third harmonic does, and by 0.7 dB from 38 kHz to Nyquist, where the switch's share grows. With noise the largest spur of 4096 bins is a noise bin about 93 dB below the tone at every frequency. The 4096-point record with noise at 0 dBFS gives 92.86 dB of SFDR, 69.47 dB of SNDR and 11.25 bits of ENOB.
 
-The noise testbench runs at 85 C at every corner, so ss_cold and ss_hot give the same figure. The core's own SFDR reads below that of the whole circuit because it includes the share of the input switch's turn-off charge that the floating bottom plate passes to the top plate's parasitic, which the flip-around hold keeps away from the output. The core passes DRC in Magic and KLayout with no error and LVS with a match.
+The noise testbench runs at 85 C and at both ends of the supply range at every corner, so ss_cold and ss_hot give the same figure. The core's own SFDR reads below that of the whole circuit because it includes the share of the input switch's turn-off charge that the floating bottom plate passes to the top plate's parasitic, which the flip-around hold keeps away from the output. The core, the OTA and the flip switches each pass DRC in Magic and KLayout with no error and LVS with a match.
 
 ## Curves
 
 ![Output spectrum](spectrum.png)
 
-Output spectrum at tt from the transistors (128 points) and the model (4096 points), drawn by `python3 -m klaxon.plots` from the sfdr and model runs of revision 43014c8.
+Output spectrum at tt from the transistors (128 points) and the model (4096 points), drawn by `python3 -m klaxon.plots` from the sfdr and model runs of revision 279beab.
 
 ![Settling](settling.png)
 
-Slowest full-scale hold edge at tt with the ± 0.6 mV band, drawn by `python3 -m klaxon.plots` from the settling run of revision 43014c8.
+Slowest full-scale hold edge at tt with the ± 0.6 mV band, drawn by `python3 -m klaxon.plots` from the settling run of revision 279beab.
 
 ![Switch resistance](switch_resistance.png)
 
-On-resistance of the input switches against input voltage at the four corners, drawn by `python3 -m klaxon.plots` from the model runs of revision 43014c8, with the resistance from one boot_switch's schematic, which both sides take, so one line is drawn a corner.
+On-resistance of the input switches against input voltage at the four corners, drawn by `python3 -m klaxon.plots` from the model runs of revision 279beab, with the resistance from one boot_switch's schematic, which both sides take, so one line is drawn a corner.
 
 ![Bootstrap stress](stress.png)
 
-Peak stress above vdd of every input and bootstrap device at the four corners, drawn by `python3 -m klaxon.plots` from the stress runs of revision 43014c8. The bootstrap stress row also covers the CMFB's gate boosters, whose M7 sets the row's figure at tt and ff_cold.
+Peak stress above vdd of the 40 most stressed devices of the input switches and the flip switches at the four corners, drawn by `python3 -m klaxon.plots` from the stress runs of revision 279beab. The flip switches' devices set the row's figure at ss_cold. The bootstrap stress row also covers the CMFB's gate boosters.
 
 ![Core layout](sh_core_layout.png)
 
-Layout of the drawn core, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision 43014c8.
+Layout of the drawn core, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision 279beab.
+
+![OTA layout](ota_layout.png)
+
+Layout of the drawn OTA, with the input pair as a common centroid in the middle of the rows of fingers and the Miller capacitors, Rz, the sense resistors and the output loads mirrored on either side, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision 279beab.
+
+![Flip switches layout](flip_switches_layout.png)
+
+Layout of the drawn flip switches, with the gate boosters, the summing-node resets and the output short above a bus channel and the two flip switches mirrored below it, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision 279beab.
