@@ -179,7 +179,7 @@ The CPU time of each run was read from its run folder (the time from its deck to
 | OTA gain and flip switch resistance, with their layout fault | 8 | 0.4 |
 | startup | 4 | 0.3 |
 
-@CI2CORES@
+`taskset -c 0-1 bash .ci/run` on a clean clone of revision 2d425ce, pinned to two cores, was still running after 75 minutes of wall time, in the sfdr testbench at ff_cold with the planted faults and two configurations still to run, over the 75 minutes that the project aims at, which signoff/pending records.
 
 ## Ports
 
