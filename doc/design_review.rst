@@ -176,4 +176,4 @@ The first transistor-level circuit was read and simulated at single corners by t
      - A whole .ci/run took 11.6 minutes on 8 cores and 61.6 minutes on two (revision 3cd2441). Each drawn block adds an extraction and makes the whole-IP testbenches slower.
      - CI fails to land on a small machine
      - The drawn blocks' own testbenches are one operating point and one .ac at each corner. The CPU minutes of every testbench are counted from the run folders.
-     - The whole sign-off run of revision 279beab on 8 cores took 31.2 minutes of wall time and 162 CPU minutes (README, CPU time). ``taskset -c 0-1 bash .ci/run`` on a clean clone of revision 2d425ce was still running after 75 minutes (in the sfdr testbench at ff_cold at the ends of the input common mode, with the planted faults, the OTA and sh_core still to run), over the 75-minute aim, so the item stands open in signoff/pending. Joining the identical parallel fingers of the drawn blocks into one device each halves the sfdr testbench's time at tt (4.3 to 2.2 minutes, 104.87 against 105.06 dB), which is the next step (doc/failures.rst).
+     - The whole sign-off run of revision 279beab on 8 cores took 31.2 minutes of wall time and 162 CPU minutes (README, CPU time). ``taskset -c 0-1 bash .ci/run`` on a clean clone of revision 2d425ce spent 75.8 minutes on the rows of klaxon_hold alone (all 16 met), before its planted faults, the OTA and sh_core, so the whole run is over the 75-minute aim, so the item stands open in signoff/pending. Joining the identical parallel fingers of the drawn blocks into one device each halves the sfdr testbench's time at tt (4.3 to 2.2 minutes, 104.87 against 105.06 dB), which is the next step (doc/failures.rst).

@@ -179,7 +179,7 @@ The CPU time of each run was read from its run folder (the time from its deck to
 | OTA gain and flip switch resistance, with their layout fault | 8 | 0.4 |
 | startup | 4 | 0.3 |
 
-`taskset -c 0-1 bash .ci/run` on a clean clone of revision 2d425ce, pinned to two cores, was still running after 75 minutes of wall time, in the sfdr testbench at ff_cold with the planted faults and two configurations still to run, over the 75 minutes that the project aims at, which signoff/pending records.
+`taskset -c 0-1 bash .ci/run` on a clean clone of revision 2d425ce, pinned to two cores, spent 75.8 minutes of wall time on the rows of klaxon_hold alone (all 16 met), before its planted faults, the OTA and sh_core, so the whole run is over the 75 minutes that the project aims at, which signoff/pending records.
 
 ## Ports
 
