@@ -254,4 +254,4 @@ The output-short booster kept the 15 µm C3 of the summing-node reset line, thou
 Whole-IP testbenches slower on the drawn blocks
 -----------------------------------------------
 
-With the OTA and the flip switches extracted, the whole sign-off run of revision 279beab took about 165 CPU minutes against 126 with sh_core alone extracted, and the sfdr testbench at tt 4.3 minutes against 3.2 to 3.8. Every finger of the drawn blocks sits in its own ring, so the extraction lists each as a device of its own: 364 transistors in the whole circuit against 152 when the identical parallel fingers of the OTA and the flip switches are joined into one device with m. A copy of the sfdr deck of that run at tt with the fingers joined (identical nets, sizes and areas, so the join is exact for the models) ran in 2.2 minutes instead of 4.3 and gave 104.87 dB against 105.06 dB and the same output common mode. On two cores ``.ci/run`` of revision 2d425ce spent 75.8 minutes on the rows of klaxon_hold alone, over the 75-minute aim for the whole run, and the joined fingers are not yet the signed-off view.
+With the OTA and the flip switches extracted, the whole sign-off run of revision 279beab took about 165 CPU minutes against 126 with sh_core alone extracted, and the sfdr testbench at tt 4.3 minutes against 3.2 to 3.8. Every finger of the drawn blocks sits in its own ring, so the extraction lists each as a device of its own: 364 transistor lines in that run's netlist against 152 when the identical parallel fingers of the OTA and the flip switches are joined into one device with m. A copy of the sfdr deck of that run at tt with the fingers joined (identical nets, sizes and areas, so the join is exact for the models) ran in 2.2 minutes instead of 4.3 and gave 104.87 dB against 105.06 dB and the same output common mode. On two cores ``.ci/run`` of revision 2d425ce spent 75.8 minutes on the rows of klaxon_hold alone, over the 75-minute aim for the whole run, and the joined fingers are not yet the signed-off view.

@@ -59,7 +59,7 @@ The extraction moves the SFDR by at most 6 dB, far above the limit, and the othe
 
 The extraction added 24 mV of stress at ss_cold in that revision, on the input bootstraps' M9 and M13 at turn-off, and about 1.3 dB to the spur at the slow corners.
 
-The OTA and the flip switches were compared in the same way, each drawn block extracted alone with the other from its schematic, by `signoff sim signoff/klaxon_hold.toml BENCH --corner CORNER` at one corner each (settling with `--samples 0`). The schematic column is revision 7418a91, where both were schematics. The OTA column is revision bc0078c and the flip-switch column revision b9707e4, before the two were joined. The flip switch's own row comes from `signoff sim signoff/flip_switches.toml flip` with and without `--schematic` at revision b9707e4.
+The OTA and the flip switches were compared in the same way, each drawn block extracted alone with the other from its schematic, by `signoff sim signoff/klaxon_hold.toml BENCH --corner CORNER` at one corner each (settling with `--samples 0`). The schematic column is revision 7418a91, where both were schematics, except the stress, which is revision e4545f5 with the flip switches from their schematic. The OTA column is revision bc0078c and the flip-switch column revision b9707e4, before the two were joined. The flip switch's own row comes from `signoff sim signoff/flip_switches.toml flip` with and without `--schematic` at revision b9707e4.
 
 | Figure | Corner | Schematic | OTA extracted | Flip switches extracted |
 |---|---|---|---|---|
@@ -162,7 +162,7 @@ Without noise the SFDR falls by 2 dB for each dB of level, as a third harmonic d
 
 ## CPU time
 
-The CPU time of each run was read from its run folder (the time from its deck to its last file) in the whole sign-off run of revision 279beab above, where every run had a core of its own on 8 cores. The four configurations take about 165 CPU minutes in all, and `time` gave 162 minutes of user time for the whole `.ci/run`, which took 31.2 minutes of wall time on 8 cores. Drawing the OTA and the flip switches made the whole-IP testbenches about 40% slower than with sh_core alone extracted (126 CPU minutes at revision 43014c8), because every finger of the drawn blocks is its own device in the extraction (248 in the OTA against 31 in its schematic).
+The CPU time of each run was read from its run folder (the time from its deck to its last file) in the whole sign-off run of revision 279beab above, where every run had a core of its own on 8 cores. The four configurations take about 165 CPU minutes in all, and `time` gave 162 minutes of user time for the whole `.ci/run`, which took 31.2 minutes of wall time on 8 cores. Drawing the OTA and the flip switches made the whole-IP testbenches about 40% slower than with sh_core alone extracted (126 CPU minutes at revision 43014c8), because every finger of the drawn blocks is its own device in the extraction (208 transistors in the OTA's extraction, dummies included, against 13 in its schematic).
 
 | Testbench | Runs in a whole sign-off | CPU minutes in all |
 |---|---|---|
