@@ -73,8 +73,18 @@ checks: netlists corner
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 
-layout: build/layout/sh_core.gds build/lvs/sh_core.spice build/layout/flip_switches.gds build/lvs/flip_switches.spice \
-	build/layout/ota.gds build/lvs/ota.spice
+DRAWN = sh_core flip_switches ota
+
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice) $(DRAWN:%=build/joined/%.spice)
+
+# the netlist that every bench simulates: Magic's extraction, as signoff extract writes it from the
+# block's own configuration less the extracted key that names this file, with identical parallel fingers
+# joined into one device each (m and mult equal, so the kit's mismatch keeps the whole area)
+build/joined/%.spice: build/layout/%.gds build/lvs/%.spice signoff/%.toml klaxon/join.py
+	@mkdir -p build/joined
+	grep -v '^extracted = ' signoff/$*.toml > build/joined/$*.toml
+	signoff extract build/joined/$*.toml $* > build/joined/$*.log 2>&1 || (cat build/joined/$*.log; exit 1)
+	$(PYTHON) -m klaxon.join build/extracted/$*.spice --out $@
 
 # each script removes only its own cells, whose saved copies would name generated cells not on disk
 build/layout/sh_core.gds: layout/sh_core.tcl layout/devices.tcl layout/bootstrap.tcl layout/boot_switch.tcl
