@@ -168,3 +168,21 @@ modelsweeps:
 	$(PYTHON) -m klaxon.model run --dir $(MODEL_DIR) --periods 4096 --bin 1951 --noise --sndr
 	$(PYTHON) -m klaxon.model sweep --dir $(MODEL_DIR) --kind amplitude
 	$(PYTHON) -m klaxon.model sweep --dir $(MODEL_DIR) --kind frequency
+
+# joined fingers against Magic's own extraction at tt: sfdr, settling and the spur with mismatch off, and
+# the spur and the offset over the mismatch samples, through a copy of the configuration that names the
+# unjoined netlists
+JOIN_DIR = build/joincheck
+.PHONY: joincheck
+
+joincheck: netlists layout
+	@mkdir -p $(JOIN_DIR)
+	sed 's#build/joined/#build/extracted/#' signoff/klaxon_hold.toml > $(JOIN_DIR)/unjoined.toml
+	@grep -q 'build/extracted/ota.spice' $(JOIN_DIR)/unjoined.toml
+	for config in signoff/klaxon_hold.toml $(JOIN_DIR)/unjoined.toml; do \
+	  signoff sim $$config sfdr --corner tt --at incm=0.9 && \
+	  signoff sim $$config settling --corner tt --samples 0 && \
+	  signoff sim $$config spur --corner tt --samples 0 && \
+	  signoff sim $$config spur --corner tt && \
+	  signoff sim $$config settling --corner tt || exit 1; \
+	done

@@ -6,6 +6,9 @@ from klaxon import MeasurementError, figure_lines, run, signoff_file
 from klaxon.opcheck import check_log
 
 READINGS = ("p_high", "n_low", "p_low", "n_high")
+# a bootstrapped switch keeps its resistance within tens of percent over full scale; a switch wired to the
+# other output carries the whole output difference at one end and reads near zero there
+SPREAD = 2.0
 
 
 def read_readings(path):
@@ -38,8 +41,13 @@ def resistances(values):
         current = -values[name]
         if not math.isfinite(current) or current <= 0:
             raise MeasurementError(f"the switch current at {name} is {values[name]} A, so the switch does not conduct "
-                                   f"from its bottom plate to its output")
+                                   f"from its bottom plate to its own output (miswired, or off)")
         found[name] = delta / current
+    spread = max(found.values()) / min(found.values())
+    if spread > SPREAD:
+        low, high = min(found, key=found.get), max(found, key=found.get)
+        raise MeasurementError(f"the switch reads {found[low]:.3g} ohm at {low} and {found[high]:.3g} ohm at {high}, "
+                               f"{spread:.1f} times apart, so a flip switch is miswired or the run is broken")
     return found
 
 
