@@ -186,3 +186,18 @@ joincheck: netlists layout
 	  signoff sim $$config spur --corner tt && \
 	  signoff sim $$config settling --corner tt || exit 1; \
 	done
+
+# the extracted netlists less the metal4-over-metal3 capacitance that Magic counts inside every MIM unit,
+# with the noise at ff, 1.62 V and 85 C and the loop at ss_cold run on both
+MIM_DIR = build/mimcheck
+.PHONY: mimcheck
+
+mimcheck: netlists layout
+	@mkdir -p $(MIM_DIR)
+	for cell in $(DRAWN); do $(PYTHON) -m klaxon.mimoverlap build/joined/$$cell.spice --out $(MIM_DIR)/$$cell.spice || exit 1; done
+	sed 's#build/joined/#$(MIM_DIR)/#' signoff/klaxon_hold.toml > $(MIM_DIR)/mimcheck.toml
+	@grep -q '$(MIM_DIR)/ota.spice' $(MIM_DIR)/mimcheck.toml
+	for config in signoff/klaxon_hold.toml $(MIM_DIR)/mimcheck.toml; do \
+	  signoff sim $$config noise --corner ff_cold --at temp=85 --at vdd=1.62 && \
+	  signoff sim $$config loop --corner ss_cold || exit 1; \
+	done

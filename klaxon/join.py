@@ -24,7 +24,7 @@ def logical_lines(text):
     return lines
 
 
-def split_device(line):
+def split_device(line, multiplied=False):
     """Name, terminals, model and parameters of a kit device line, or None for any other line."""
     words = re.sub(r"\s*=\s*", "=", line).split()
     if not words or words[0][0] not in "xX":
@@ -37,7 +37,7 @@ def split_device(line):
     terminals = positional[:-1]
     if len(terminals) != (4 if model in TRANSISTORS else 2):
         raise MeasurementError(f"{words[0]} has {len(terminals)} terminals, which a {model} does not")
-    if "m" in named or "mult" in named:
+    if not multiplied and ("m" in named or "mult" in named):
         raise MeasurementError(f"{words[0]} already carries m or mult, which an extraction never writes")
     return words[0], terminals, model, named
 
