@@ -15,18 +15,18 @@ C {iopin.sym} -300 280 0 0 {name=p8 lab=vbcm}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=outp}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=outn}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=cmfb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=14.14 L=14.14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=outp}
-T {sense, 100f} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=C2 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
+T {sense, 400f. The cmfb node floats in hold, so a step from its track level reaches the outputs times 1 + Cg/Cs, with about 0.3p of sink gates as Cg} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=C2 model=cap_mim_m3_1 W=14.14 L=14.14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 190 0 1 {name=l3 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 0 250 0 1 {name=l4 sig_type=std_logic lab=outn}
 T {sense} 40 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 410 0 1 {name=l5 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 0 470 0 1 {name=l6 sig_type=std_logic lab=ap}
-T {refresh, 200f, beats sense plus sink gates} 40 480 0 0 0.2 0.2 {}
+T {refresh, 1p, beats sense plus sink gates} 40 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 1 {name=l7 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 0 690 0 1 {name=l8 sig_type=std_logic lab=an}

@@ -22,8 +22,8 @@ cpp sump 0 0.3p
 cpn sumn 0 0.3p
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 MF=1 m=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 MF=1 m=1
-xcsensp cmr outp sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1 m=1
-xcsensn cmr outn sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1 m=1
+xcsensp cmr outp sky130_fd_pr__cap_mim_m3_1 W=14.14 L=14.14 MF=1 m=1
+xcsensn cmr outn sky130_fd_pr__cap_mim_m3_1 W=14.14 L=14.14 MF=1 m=1
 
 * dc paths, bench only, noiseless and acting below 100 hz
 rdcp1 sump vr 1g noisy=0

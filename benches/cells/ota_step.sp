@@ -17,8 +17,8 @@ cpp sump 0 0.3p
 cpn sumn 0 0.3p
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 MF=1 m=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 MF=1 m=1
-xcsensp cmr outp sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1 m=1
-xcsensn cmr outn sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1 m=1
+xcsensp cmr outp sky130_fd_pr__cap_mim_m3_1 W=14.14 L=14.14 MF=1 m=1
+xcsensn cmr outn sky130_fd_pr__cap_mim_m3_1 W=14.14 L=14.14 MF=1 m=1
 
 * bench switches: track until 0.5 ns, flip at 1 ns
 vtrack track 0 pwl(0 1 0.5n 1 0.6n 0)
