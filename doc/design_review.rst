@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Rows F2 to F8 come from a later review of the circuit with the hold loop still undrawn, and each names its own run. Unless a row names another run, every figure comes from the whole sign-off run of revision fd53942 (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Rows F2 to F8 come from a later review of the circuit with the hold loop still undrawn, and each names its own run. Row F11 comes from the review of the drawn hold loop and names its own run. Unless a row names another run, every figure comes from the whole sign-off run of revision fd53942 (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,8 @@ The first transistor-level circuit was read and simulated at single corners by t
      - CI fails to land on a small machine
      - The drawn blocks' own testbenches are one operating point and one .ac at each corner. The CPU minutes of every testbench are counted from the run folders.
      - The whole sign-off run of revision 279beab on 8 cores took 31.2 minutes of wall time and 162 CPU minutes (README, CPU time). ``taskset -c 0-1 bash .ci/run`` on a clean clone of revision 2d425ce spent 75.8 minutes on the rows of klaxon_hold alone (all 16 met), before its planted faults, the OTA and sh_core, so the whole run is over the 75-minute aim, so the item stands open in signoff/pending. Joining the identical parallel fingers of the drawn blocks into one device each halves the sfdr testbench's time at tt (4.3 to 2.2 minutes, 104.87 against 105.06 dB), which is the next step (doc/failures.rst).
+   * - F11
+     - In a hold longer than the 5 MS/s one the output common mode settled away from vcm, -41.0 mV at ss_hot after 1.1 µs with a full-scale sample (hold_cm testbench, revision 8aa2265), while the output common-mode row reads it 95 ns into the hold.
+     - output leaves its range at lower sample rates
+     - The CMFB node floats in hold and carries the level that the track phase leaves on it, which a weak first-stage reset raises (F9). The sense capacitors are 400 fF, which lowers the sink gates' share of that step from about 1.5 to 0.4 (design failures, Output common mode away from vcm in a long hold). A first-stage reset of 16 µm in the OTA removes most of the step.
+     - the project's own row hold_common_mode, at most 30 mV at the end of a 1.1 µs hold (``signoff sim signoff/klaxon_hold.toml hold_cm``, revision 6a74590): 5.1, 7.4, 13.0 and 1.5 mV at tt, ss_cold, ss_hot and ff_cold, and 2.5 mV at ff, 1.62 V and 85 C. With M12 16 µm wide on a copy of the ss_hot deck it reads 2.3 mV.

@@ -255,3 +255,30 @@ Whole-IP testbenches slower on the drawn blocks
 -----------------------------------------------
 
 With the OTA and the flip switches extracted, the whole sign-off run of revision 279beab took about 165 CPU minutes against 126 with sh_core alone extracted, and the sfdr testbench at tt 4.3 minutes against 3.2 to 3.8. Every finger of the drawn blocks sits in its own ring, so the extraction lists each as a device of its own: 364 transistor lines in that run's netlist against 152 when the identical parallel fingers of the OTA and the flip switches are joined into one device with m. A copy of the sfdr deck of that run at tt with the fingers joined (identical nets, sizes and areas, so the join is exact for the models) ran in 2.2 minutes instead of 4.3 and gave 104.87 dB against 105.06 dB and the same output common mode. On two cores ``.ci/run`` of revision 2d425ce spent 75.8 minutes on the rows of klaxon_hold alone, over the 75-minute aim for the whole run, and the joined fingers are not yet the signed-off view.
+
+Output common mode away from vcm in a long hold
+-----------------------------------------------
+
+In a hold longer than the 5 MS/s one the output common mode settled away from vcm. The hold_cm testbench, which runs four 5 MS/s periods and then holds a full-scale sample for 1.1 µs, read -14.0, -11.3, -41.0 and -3.8 mV against vcm at the end of the hold at tt, ss_cold, ss_hot and ff_cold, and -15.5 mV at ff, 1.62 V and 85 C (revision 8aa2265, with sh_core, the OTA and the flip switches extracted). The level is reached within about 1 µs and then stays. At ss_hot it moved by less than 0.01 mV between 1.9 and 4.9 µs into the hold, so leakage onto the CMFB node or the refresh capacitors plays no part.
+
+The CMFB node floats in hold and keeps the charge that the track phase leaves on it. At the start of each track the first-stage outputs are up to 70 mV apart at ss_hot, because the first-stage reset M12 conducts weakly there (design review, F9), and the second stage draws more current until M12 closes them. The CMFB node rises to balance that current and ends the track at 1.032 V, while the sinks need 1.004 V in hold. In hold the node settles to that level through the sense capacitors, and the outputs move by its step times 1 + Cg/Cs, with about 0.3 pF of sink gates as Cg. With 100 fF sense capacitors the CMFB node fell 27 mV and the output common mode 69 mV. Copies of the ss_hot deck with one element changed each gave the common mode at the end of the hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the ss_hot deck of revision 8aa2265
+     - Common mode (mV)
+   * - as run
+     - -41.0
+   * - CMFB switches as ideal 1 kΩ switches, with no channel charge
+     - -39.0
+   * - vbcm from an ideal source at its own level, 1.0026 V
+     - -42.1
+   * - first-stage reset M12 16 µm wide in place of 4 µm
+     - -7.9
+   * - ideal 100 Ω switch across the first-stage outputs on p1e
+     - -3.2
+   * - sense capacitors of 200, 400, 600 and 800 fF
+     - -24.0, -13.0, -8.4, -5.6
+
+The ideal first-stage reset also takes the figure from -14.0 to -2.4 mV at tt and from -11.3 to -6.9 mV at ss_cold. The sense capacitors are now 14.14 µm MIM units (400 fF), which lowers Cg/Cs from about 1.5 to 0.4, and the testbench reads -5.1, -7.4, -13.0 and -1.5 mV at the four corners and -2.5 mV at ff, 1.62 V and 85 C (revision 6a74590). They add 300 fF to each output's load in hold. At ss_cold the phase margin went from 74.0 to 73.2 degrees, the common-mode margin from 88.4 to 91.0 degrees and the settling from 56.4 to 54.9 ns, and the noise at ff, 1.62 V and 85 C from 131.7 to 130.3 µV. The refresh capacitors correct a smaller share of a large error each period, so from a rail the output common mode is 114 mV from vcm after five periods at ss_cold (4.5 mV before) and after ten it lies within 1.3 mV of the level that a 20-period copy of the run reaches (``make cmrecovery``). What remains at ss_hot comes from the first-stage reset, and with M12 16 µm wide in the OTA the testbench reads -2.3 mV there.
