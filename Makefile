@@ -180,11 +180,10 @@ joincheck: netlists layout
 	sed 's#build/joined/#build/extracted/#' signoff/klaxon_hold.toml > $(JOIN_DIR)/unjoined.toml
 	@grep -q 'build/extracted/ota.spice' $(JOIN_DIR)/unjoined.toml
 	for config in signoff/klaxon_hold.toml $(JOIN_DIR)/unjoined.toml; do \
-	  signoff sim $$config sfdr --corner tt --at incm=0.9 && \
-	  signoff sim $$config settling --corner tt --samples 0 && \
-	  signoff sim $$config spur --corner tt --samples 0 && \
-	  signoff sim $$config spur --corner tt && \
-	  signoff sim $$config settling --corner tt || exit 1; \
+	  out=$(JOIN_DIR)/$$(basename $$config .toml); \
+	  signoff sim $$config sfdr --corner tt --at incm=0.9 --out $$out/sfdr && \
+	  signoff sim $$config settling spur --corner tt --samples 0 --out $$out/nominal && \
+	  signoff sim $$config settling spur --corner tt -j 2 --out $$out/samples || exit 1; \
 	done
 
 # the extracted netlists less the metal4-over-metal3 capacitance that Magic counts inside every MIM unit,
@@ -198,6 +197,7 @@ mimcheck: netlists layout
 	sed 's#build/joined/#$(MIM_DIR)/#' signoff/klaxon_hold.toml > $(MIM_DIR)/mimcheck.toml
 	@grep -q '$(MIM_DIR)/ota.spice' $(MIM_DIR)/mimcheck.toml
 	for config in signoff/klaxon_hold.toml $(MIM_DIR)/mimcheck.toml; do \
-	  signoff sim $$config noise --corner ff_cold --at temp=85 --at vdd=1.62 && \
-	  signoff sim $$config loop --corner ss_cold || exit 1; \
+	  out=$(MIM_DIR)/$$(basename $$config .toml); \
+	  signoff sim $$config noise --corner ff_cold --at temp=85 --at vdd=1.62 --out $$out/noise && \
+	  signoff sim $$config loop --corner ss_cold --out $$out/loop || exit 1; \
 	done

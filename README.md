@@ -72,7 +72,7 @@ The OTA and the flip switches were compared in the same way, each drawn block ex
 | Bootstrap stress above vdd (mV) | ss_cold | 88.4 | | 84.3 |
 | Flip switch on-resistance (Ω) | tt / ss_cold / ss_hot / ff_cold | 81.8 / 90.1 / 119.2 / 46.9 | | 80.7 / 96.7 / 126.9 / 41.0 |
 
-Magic extracts about 77 fF between metal3 and metal4 inside every 30 µm MIM unit besides the device, which adds 318 fF to each side's Miller capacitance. With about 41.5 fF on each summing node and 240 fF on each first-stage output, the crossover at ss_cold falls from 24.0 to 22.4 MHz, the settling grows by about 2.5 ns and the noise falls a little. The flip switches first read 163.7 mV of stress at ss_cold once drawn, from pgate's wiring in the bootstrap cell, which the layout now keeps to 2.5 fF (doc/failures.rst). The whole sign-off run above joins all three extractions.
+Magic counts the metal4 over metal3 inside every cap_mim_m3_1 unit as capacitance between its plates (about 77 fF on a 30 µm unit, 4.4% of the device), because capm sits on a plane of its own in the tech file. In silicon capm lies between the two metals and shields them, so this capacitance is not physical, and the extracted view reads every MIM-loaded node about 4% high. `make mimcheck` takes it out of a copy of the three extracted netlists (`python3 -m klaxon.mimoverlap`, 759 fF in the OTA, 213 fF in sh_core and 84 fF in the flip switches) and runs the noise and loop testbenches on both. On the circuit of revision 1ad6927 (extracted netlists of revision bcde554) the noise at ff, 1.62 V and 85 C rises from 131.7 to 134.4 µV without the overlap, the hold loop's crossover at ss_cold from 22.3 to 22.9 MHz, and its phase margin falls from 73.95 to 73.62 degrees (common-mode loop 88.4 to 87.7 degrees). The signed-off figures are therefore about 2% optimistic in noise, inside the row's margin. The flip switches first read 163.7 mV of stress at ss_cold once drawn, from pgate's wiring in the bootstrap cell, which the layout now keeps to 2.5 fF (doc/failures.rst). The whole sign-off run above joins all three extractions.
 
 The stress row's figure is the worst peak of the whole 2 µs run from an all-zero start. In the run of revision 279beab every worst device lies in the extracted flip switches. At the slow corners the peak comes during start-up (86.9 mV at ss_cold, on the extracted device x54), and after the first microsecond the worst is 79.3 mV (x10). At tt and ff_cold the peak recurs in steady state (x51). The input bootstraps' gate net runs on one metal3 track, which gives it 12.6 fF of wiring in the extraction, about 54 fF in all with the devices' own, and a charge-sharing ratio k of about 0.87 at ff_cold with the MIM low, inside the 55 fF that the plan allows (doc/failures.rst). vr at the sample is 1.062, 1.010, 1.091 and 1.035 V at the four corners, and the reset booster pulls it 0.25 to 0.56 mV below its mean. The loop testbench of revision fd53942 also gave the open-loop gain at vr - 90 mV and vr + 90 mV, 68.4 dB at the least (ss_cold, top of the span), and the inner common-mode loop gain, 0.137 at the most (ss_cold, bottom of the span) against 0.5.
 
