@@ -44,7 +44,7 @@ corner = $(or $($(CORNER)),$(error unknown corner $(CORNER)))
 CORNER_DIR = build/cells/$(CORNER)
 COMBINED = $(PDK_ROOT)/sky130A/libs.tech/combined
 
-CHECKS = switches_ron boot_switch_stress ota_loop ota_step ota_noise bias_startup cmfb_tran
+CHECKS = switches_ron boot_switch_stress ota_loop ota_step ota_noise ota_reset bias_startup cmfb_tran
 .PHONY: checks switches boosters cmrecovery corner
 
 corner:
@@ -56,6 +56,7 @@ corner:
 	  '.include $(COMBINED)/continuous/parameters_cap_$(word 4,$(corner)).spice' \
 	  '.temp $(word 3,$(corner))' \
 	  '.param vsup=$(word 2,$(corner)) vdd=$(word 2,$(corner))' > $(CORNER_DIR)/corner.inc
+	@echo '.include $(CURDIR)/build/xschem/ota.spice' > $(CORNER_DIR)/ota.inc
 
 switches: netlists corner
 	cd $(CORNER_DIR) && ngspice -b $(CURDIR)/benches/cells/switches_ron.sp 2>&1 | grep -v '^$$'
@@ -68,6 +69,27 @@ cmrecovery: netlists corner
 
 checks: netlists corner
 	for deck in $(CHECKS); do echo "== $$deck at $(CORNER)"; (cd $(CORNER_DIR) && ngspice -b $(CURDIR)/benches/cells/$$deck.sp 2>&1 | grep -v '^$$' | tail -n 25); done
+
+# the OTA's first-stage reset at every process, passives, supply end and temperature end: a switch on a
+# plain or boosted gate needs 200 mV of overdrive in track and its gate within vdd + 0.1 V of the first
+# stage; RESET_VIEW=extracted runs the OTA's joined extraction in place of its schematic
+RESET_VIEW ?= schematic
+RESET_OTA = $(if $(filter extracted,$(RESET_VIEW)),build/joined/ota.spice,$(if $(filter schematic,$(RESET_VIEW)),build/xschem/ota.spice,$(error RESET_VIEW is schematic or extracted)))
+.PHONY: resetgrid
+
+resetgrid: netlists $(if $(filter extracted,$(RESET_VIEW)),build/joined/ota.spice)
+	@for process in tt ss ff; do for passives in low high; do for supply in 1.62 1.98; do for temp in -40 85; do \
+	  dir=build/cells/grid_$${process}_$${passives}_$${supply}_$${temp}; mkdir -p $$dir; cp benches/cells/.spiceinit $$dir/; \
+	  printf '%s\n' "* $$process $$supply $$temp $$passives" ".lib $(COMBINED)/sky130.lib.spice $$process" \
+	    ".include $(COMBINED)/continuous/parameters_res_$$passives.spice" \
+	    ".include $(COMBINED)/continuous/parameters_cap_$$passives.spice" ".temp $$temp" \
+	    ".param vsup=$$supply vdd=$$supply" > $$dir/corner.inc; \
+	  echo '.include $(CURDIR)/$(RESET_OTA)' > $$dir/ota.inc; \
+	  (cd $$dir && ngspice -b $(CURDIR)/benches/cells/ota_reset.sp > ota_reset.log 2>&1); \
+	  printf '%-3s %-5s %5s V %4s C  ' $$process $$passives $$supply $$temp; \
+	  grep -E '^(stage|gate|reset_k|reset_overdrive_mv|reset_ohm|reset_stress_v) = ' $$dir/ota_reset.log | awk '{printf "%s %.4g  ", $$1, $$3}'; \
+	  grep -E 'under the 200 mV|past vdd|rror' $$dir/ota_reset.log | head -n 1; echo; \
+	done; done; done; done
 
 # drawn core: layout from its script, and the netlist it is matched against
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -108,15 +130,16 @@ build/lvs/flip_switches.spice: build/xschem/flip_switches.spice klaxon/lvs.py
 	@mkdir -p build/lvs
 	$(PYTHON) -m klaxon.lvs $< > $@
 
-build/layout/ota.gds: layout/ota.tcl layout/devices.tcl
-	rm -f build/layout/ota.gds build/layout/ota.mag
+build/layout/ota.gds: layout/ota.tcl layout/devices.tcl layout/bootstrap.tcl layout/gate_booster.tcl
+	rm -f build/layout/ota.gds build/layout/ota.mag build/layout/gate_booster_10p5.mag
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/magic_ota.log 2>&1 || (tail -n 20 build/magic_ota.log; exit 1)
 	@test -s $@
 
-build/lvs/ota.spice: build/xschem/ota.spice
+# the reset's gate booster becomes the cell of its battery size, as drawn
+build/lvs/ota.spice: build/xschem/ota.spice klaxon/lvs.py
 	@mkdir -p build/lvs
-	grep -v '^cwire_' $< > $@
+	$(PYTHON) -m klaxon.lvs $< > $@
 
 # each block's shortest testbench at the crossings of the specification's ranges
 CROSSINGS = ss_cold_vmax ff_hot_vmin ss_cold_passives_low ff_cold_passives_high
@@ -132,7 +155,7 @@ FLOOR_DIR = build/floor
 
 sfdrfloor: netlists layout
 	@mkdir -p $(FLOOR_DIR)
-	sed -e 's#^tran 0.5n 26.8u 1.2u 1n$$#tran 0.25n 26.8u 1.2u 0.5n#' -e 's#^option numdgt=10$$#option numdgt=10 reltol=1e-5#' \
+	sed -e 's#^tran 0.5n 26.8u 1.2u 1n$$#tran 0.25n 26.8u 1.2u 0.5n#' -e 's#^option numdgt=12$$#option numdgt=12 reltol=1e-5#' \
 	  -e 's#^.include \([a-z]*\.inc\)$$#.include ../../benches/\1#' -e 's#^.include ../spice/#.include ../../spice/#' benches/sfdr.sp > $(FLOOR_DIR)/sfdr.sp
 	@grep -q 'reltol=1e-5' $(FLOOR_DIR)/sfdr.sp && grep -q '^tran 0.25n' $(FLOOR_DIR)/sfdr.sp
 	sed 's#benches/sfdr.sp#$(FLOOR_DIR)/sfdr.sp#' signoff/klaxon_hold.toml > $(FLOOR_DIR)/floor.toml

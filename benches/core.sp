@@ -37,7 +37,7 @@ bheldn voutn 0 v = v(botn) - v(topn)
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 save v(voutp) v(voutn) v(p2)
 tran 0.5n 26u 400n 1n
 wrdata sfdr.txt v(voutp) v(voutn) v(p2)

@@ -15,7 +15,7 @@ rinn vinns vinn 100
 * klaxon_hold written out, with the loop broken at the OTA inputs and at the OTA outputs
 xcore vdd 0 vinp vinn p1 p1b topp topn botp botn sh_core
 xflip vdd 0 p2 p2b p1e p1eb vcm voutp voutn botp botn topp topn vr vrb flip_switches
-xota vdd 0 otainp otainn otaoutp otaoutn cmfb nbias p1e ncas pcas ota
+xota vdd 0 otainp otainn otaoutp otaoutn cmfb nbias p1e ncas pcas p1eb vcm ota
 xcmfb vdd 0 p1e p1eb p2 p2b vcm vbcm voutp voutn cmfb cmfb
 xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
 xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
@@ -64,7 +64,7 @@ xflip_alone nflip_d nflip_g nflip_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=2 a
 
 * open-loop copy of the OTA on the same bias, inputs at vr plus span, outputs held at vcm below 1 mHz
 .param span=0 dm_a=0 cm_a=0
-xspan vdd 0 spanp spann spanoutp spanoutn spancmfb nbias 0 ncas pcas ota
+xspan vdd 0 spanp spann spanoutp spanoutn spancmfb nbias 0 ncas pcas vdd vcm ota
 xspanloadp spanoutp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xspanloadn spanoutn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 bspan_diff nspan_diff 0 v = v(spanoutp) - v(spanoutn)

@@ -23,7 +23,7 @@ bsampled sampled 0 v = v(xdut.botp) - v(xdut.topp) - v(xdut.botn) + v(xdut.topn)
 * is tied stiffly, through a 0.2 mHz filter, to the output common mode of the transient, as the
 * switched-capacitor CMFB holds it
 .param topp_dc=0.9 topn_dc=0.9 outp_dc=0.9 outn_dc=0.9 cmfb_dc=0.75 follow=0
-.param rgate=1e15 inp_dc=0 inn_dc=0 flipp_dc=0 flipn_dc=0 boost_dc=2.4 short_dc=2.4
+.param rgate=1e15 inp_dc=0 inn_dc=0 flipp_dc=0 flipn_dc=0 boost_dc=2.4 short_dc=2.4 stage_dc=2.2
 btopp_dc ntopp 0 v = {topp_dc} + {follow} * (v(voutp) - {outp_dc})
 btopn_dc ntopn 0 v = {topn_dc} + {follow} * (v(voutn) - {outn_dc})
 bcmfb_sense ncmfb_sense 0 v = {cmfb_dc} + 50 * (v(voutp) + v(voutn) - {outp_dc} - {outn_dc})
@@ -39,19 +39,21 @@ vflipp_dc nflipp 0 {flipp_dc}
 vflipn_dc nflipn 0 {flipn_dc}
 vboost_dc nboost 0 {boost_dc}
 vshort_dc nshort 0 {short_dc}
+vstage_dc nstage 0 {stage_dc}
 rtopp_dc ntopp xdut.topp 1g noisy=0
 rtopn_dc ntopn xdut.topn 1g noisy=0
 rcmfb_dc ncmfb xdut.cmfb 100g noisy=0
 * the gate holds are open in the transient and close to 100 kohm for the operating points. The core
 * and the flip switches are simulated from their extractions, where the bootstraps' gate nets are
 * xbootp_gate, xbootn_gate, xflipp_gate and xflipn_gate; a misnamed net would float on its own and
-* read 0 V, which the guards of track and hold refuse
+* read 0 V, which the guards of track and hold refuse. The OTA's first-stage reset is on reset_gate.
 rinp_dc ninp xdut.xcore.xbootp_gate {rgate} noisy=0
 rinn_dc ninn xdut.xcore.xbootn_gate {rgate} noisy=0
 rflipp_dc nflipp xdut.xflip.xflipp_gate {rgate} noisy=0
 rflipn_dc nflipn xdut.xflip.xflipn_gate {rgate} noisy=0
 rboost_dc nboost xdut.xflip.reset_gate {rgate} noisy=0
 rshort_dc nshort xdut.xflip.short_gate {rgate} noisy=0
+rstage_dc nstage xdut.xota.reset_gate {rgate} noisy=0
 
 .control
 * track state 90 ns into the tenth period, hold state at 195 ns
@@ -82,6 +84,8 @@ meas tran t_boost find v(xdut.xflip.reset_gate) at=1890n
 set t_boost = "$&t_boost"
 meas tran t_short find v(xdut.xflip.short_gate) at=1890n
 set t_short = "$&t_short"
+meas tran t_stage find v(xdut.xota.reset_gate) at=1890n
+set t_stage = "$&t_stage"
 meas tran t_vr find v(xdut.vr) at=1890n
 set t_vr = "$&t_vr"
 meas tran t_flipp find v(xdut.xflip.xflipp_gate) at=1890n
@@ -96,6 +100,8 @@ meas tran h_boost find v(xdut.xflip.reset_gate) at=1995n
 set h_boost = "$&h_boost"
 meas tran h_short find v(xdut.xflip.short_gate) at=1995n
 set h_short = "$&h_short"
+meas tran h_stage find v(xdut.xota.reset_gate) at=1995n
+set h_stage = "$&h_stage"
 meas tran h_flipp find v(xdut.xflip.xflipp_gate) at=1995n
 set h_flipp = "$&h_flipp"
 meas tran h_flipn find v(xdut.xflip.xflipn_gate) at=1995n
@@ -109,6 +115,9 @@ set h_outn = "$&h_outn"
 if $t_inp < 1.5 | $t_inn < 1.5
   echo "Error: an input switch gate reads $t_inp V and $t_inn V in track, not boosted, so the deck does not reach it"
 end
+if $t_stage < 1.5
+  echo "Error: the OTA's first-stage reset gate reads $t_stage V in track, not boosted, so the deck does not reach it"
+end
 alterparam rgate = 100k
 alterparam topp_dc = $t_topp
 alterparam topn_dc = $t_topn
@@ -119,6 +128,7 @@ alterparam inp_dc = $t_inp
 alterparam inn_dc = $t_inn
 alterparam boost_dc = $t_boost
 alterparam short_dc = $t_short
+alterparam stage_dc = $t_stage
 alterparam flipp_dc = $t_flipp
 alterparam flipn_dc = $t_flipn
 alterparam trackdc = 1
@@ -142,6 +152,10 @@ if next > drift
   let drift = next
 end
 let next = abs(v(xdut.xflip.short_gate) - $t_short)
+if next > drift
+  let drift = next
+end
+let next = abs(v(xdut.xota.reset_gate) - $t_stage)
 if next > drift
   let drift = next
 end
@@ -172,6 +186,7 @@ alterparam inp_dc = $h_inp
 alterparam inn_dc = $h_inn
 alterparam boost_dc = $h_boost
 alterparam short_dc = $h_short
+alterparam stage_dc = $h_stage
 alterparam flipp_dc = $h_flipp
 alterparam flipn_dc = $h_flipn
 alterparam trackdc = 0

@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 vvcm vcm 0 0.9
 
 xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
-xota vdd 0 inp inn outp outn cmfb nbias 0 ncas pcas ota
+xota vdd 0 inp inn outp outn cmfb nbias 0 ncas pcas vdd vcm ota
 
 * inputs at vr plus span; below 1 mHz one servo holds the differential output at zero and another
 * holds the output common mode at vcm through cmfb, as the open-loop copy of the loop testbench does

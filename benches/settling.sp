@@ -24,7 +24,7 @@ xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 save v(voutp) v(voutn) v(vinp) v(vinn) v(p2) v(p1e)
 tran 0.1n 3u 1u 0.2n
 wrdata settling.txt v(voutp) v(voutn) v(vinp) v(vinn) v(p2) v(p1e)

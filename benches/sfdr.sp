@@ -22,12 +22,12 @@ xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
-save v(voutp) v(voutn) v(p2) v(vcm) v(xdut.vr)
+option numdgt=12
+save v(voutp) v(voutn) v(p2) v(vcm) v(xdut.vr) v(p1e) v(xdut.xota.x1p) v(xdut.xota.x1n)
 * six periods skipped: the samples of the third period still carry the start of the boosters and
 * the CMFB from the operating point, 0.8 mV at ss_cold, which two skipped periods let into the record
 tran 0.5n 26.8u 1.2u 1n
-wrdata sfdr.txt v(voutp) v(voutn) v(p2) v(vcm)
+wrdata sfdr.txt v(voutp) v(voutn) v(p2) v(vcm) v(p1e) v(xdut.xota.x1p) v(xdut.xota.x1n)
 
 * vr at the last sample, and how far the reset booster's draw has pulled it below its mean
 meas tran vr_sample find v(xdut.vr) at=26595n

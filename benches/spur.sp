@@ -25,7 +25,7 @@ xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 save v(voutp) v(voutn) v(p2) v(vdd)
 * six periods skipped: the samples of the third period still carry the start of the boosters and
 * the CMFB from the operating point, 0.8 mV at ss_cold, which two skipped periods let into the record

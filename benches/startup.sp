@@ -9,8 +9,9 @@ vmeter vdd drain 0
 xmirror drain nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1
 
 * next stage: the OTA with its summing nodes on vr and its CMFB node on vbcm as in steady state,
-* the sampling and load capacitors, the CMFB refresh capacitors on vbcm and the reset booster on vrb
-xota vdd 0 vr vr outp outn vbcm nbias 0 ncas pcas ota
+* the sampling and load capacitors, the CMFB refresh capacitors on vbcm and the reset booster on vrb;
+* the OTA's own reset booster stays off, as in hold
+xota vdd 0 vr vr outp outn vbcm nbias 0 ncas pcas vdd 0 ota
 xcsp vr 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 xcsn vr 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

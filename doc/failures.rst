@@ -41,7 +41,7 @@ The first settling measurement ran to the midpoint of p2's fall. The flip switch
 OTA memory through the track phase
 ----------------------------------
 
-The outputs are shorted together in track, but the first stage of the OTA kept the previous hold's differential level. Its outputs see only the Miller capacitors and the 500 kΩ common-mode sense resistors, whose time constant is near 1 µs. When p1e opened, the second stage drove the outputs back toward the previous sample, so each hold started about 0.48 V on the wrong side and slewed about 1.07 V. Settling at ss_cold was 78 ns against 80 ns, and the gain error was -0.65%, the share of the previous sample that remained. An NMOS on p1e now shorts the two first-stage outputs in track. Its plain gate is enough because those nodes sit 0.84 to 1.08 V below vdd at every corner (0.54 V at ss_cold, 0.94 V at ff_cold, in the loop testbench's hold operating points of revision 20404ad). The gain error fell to -0.04% and settling at tt to 45 ns.
+The outputs are shorted together in track, but the first stage of the OTA kept the previous hold's differential level. Its outputs see only the Miller capacitors and the 500 kΩ common-mode sense resistors, whose time constant is near 1 µs. When p1e opened, the second stage drove the outputs back toward the previous sample, so each hold started about 0.48 V on the wrong side and slewed about 1.07 V. Settling at ss_cold was 78 ns against 80 ns, and the gain error was -0.65%, the share of the previous sample that remained. An NMOS on p1e now shorts the two first-stage outputs in track. The gain error fell to -0.04% and settling at tt to 45 ns. Its plain gate later proved too weak at 85 C (see First-stage reset without overdrive).
 
 Slow common-mode start in the settling bench
 --------------------------------------------
@@ -255,3 +255,54 @@ Whole-IP testbenches slower on the drawn blocks
 -----------------------------------------------
 
 With the OTA and the flip switches extracted, the whole sign-off run of revision 279beab took about 165 CPU minutes against 126 with sh_core alone extracted, and the sfdr testbench at tt 4.3 minutes against 3.2 to 3.8. Every finger of the drawn blocks sits in its own ring, so the extraction lists each as a device of its own: 364 transistor lines in that run's netlist against 152 when the identical parallel fingers of the OTA and the flip switches are joined into one device with m. A copy of the sfdr deck of that run at tt with the fingers joined (identical nets, sizes and areas, so the join is exact for the models) ran in 2.2 minutes instead of 4.3 and gave 104.87 dB against 105.06 dB and the same output common mode. On two cores ``.ci/run`` of revision 2d425ce spent 75.8 minutes on the rows of klaxon_hold alone, over the 75-minute aim for the whole run, and the joined fingers are not yet the signed-off view.
+
+First-stage reset without overdrive
+-----------------------------------
+
+The first-stage outputs sit one load Vsg below vdd, from 0.53 V at ss, 1.62 V and -40 C to 1.20 V at ff, 1.98 V and 85 C, so the reset's plain gate on p1e had 19 mV of overdrive over its body-raised threshold at ss_hot and at most 12 mV at 1.98 V and 85 C at any process (a twin of M12 at the OTA testbench's operating point, schematic of revision 6f60b8c). At ss_hot 4.6% of the previous sample stayed in the first stage when p1e fell, and the SFDR was 88.1 dB. A wider M12 lowers its resistance but not its overdrive, a body tied to the source in its own well still left 127 to 181 mV at 85 C, and a lower first-stage level would take the input pair's headroom. M12 now has a gate_booster of its own on vcm (C3 10.5 µm). Drawn and extracted, its overdrive is 291 to 691 mV and its gate stays 1.57 V or less above the first stage over every process, passives, supply end and temperature end (``make resetgrid RESET_VIEW=extracted``). The share left at ss_hot is 0.05% and the SFDR 98.6 dB. The booster draws about 1.1 µA from vcm, which raises the vcm current at ff_cold from 3.5 to 4.6 µA against 5 µA.
+
+Reset booster weaker once drawn
+-------------------------------
+
+With a 9.5 µm C3 the schematic gave k of 0.70 to 0.77, but the drawn gate line carries 17 fF of wiring against the 10 fF estimate, and k fell to 0.64 with the MIM low. The overdrive at tt, 1.98 V and 85 C was 192 mV. C3 is now 10.5 µm, and k is 0.69 to 0.76 in the extraction. The line first ran beside nbias in the tail row's channel (1.4 fF), so a vss track now lies between them (0.1 fF).
+
+Reset booster across the supply risers
+--------------------------------------
+
+The booster was first placed under the sinks across the OTA's left risers, and LVS found boostb shorted to vdd, where the vdd riser crossed the booster's drops. It now lies inside the risers. The vias that tie the input pair's, the tail cascode's and the reset's rings from their top sides first sat 0.13 µm from the upper gate contacts (met1.2), and now sit 0.05 µm higher.
+
+Gain at the passives crossings
+------------------------------
+
+At ss, 1.62 V, -40 C with res and cap low the OTA's own gain row reads 65.7 dB at the top of the span, because vr's I·R term grows with the low resistors and leaves the input pair 0.16 V of drain headroom. The first-stage outputs cannot rise, since they sit one Vsg below vdd of the loads that the second stage mirrors. The attempts, each from the OTA testbench with the OTA extracted or from its schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Least gain over the eight corners
+     - Why it was dropped
+   * - second stage 840/0.35 (20 units of 42/0.35)
+     - 68.9 dB
+     - the second stage no longer mirrors the loads, and the output common mode sat 68 mV off vcm at ff, 1.62 V and 85 C
+   * - loads 330/0.3 and second stage 640/0.3
+     - 68.1 dB
+     - the bias's replica of the load and second-stage units stays 14/0.25, so the output common mode moved by up to 20 mV, and at start-up the outputs stayed at vdd longer, the first stage fell to 0.25 V and the boosted reset saw 1.84 V at ss_cold
+   * - input pair 308/0.9 or 154/2, or sense resistors twice as long with load cascodes 0.5 µm long (schematic)
+     - 64.8 to 65.5 dB at the crossing
+     - a wider pair loses headroom, a longer one gains little, and the longer cascodes put the CMFB node up to 30 mV from vbcm, which the outputs follow
+   * - input pair 66/0.9 with the 0.3 µm loads (schematic)
+     - 68.0 dB
+     - 37 mV more drain headroom at the crossing, but the narrower pair lost as much gm
+
+The OTA keeps its sizes, and the row stays open at that crossing (signoff/pending). The fix needs vr's I·R term to follow the tail current, or the bias's replicas to follow longer OTA units.
+
+Repeated instants in the sfdr record
+------------------------------------
+
+With the reset boosted, ngspice took steps under 1 fs after a clock breakpoint, and the record written with 10 digits repeated an instant, which the reader refuses. The record decks now write 12 digits.
+
+Reset clock counted as a booster line
+-------------------------------------
+
+The stress census first found the gate line of the OTA's booster, which extraction leaves flat, from each booster device that touches the cell's gate port and has the right inner nets. M6 and M5 have the same nets as M9 and M13 but for their gate, so p1e counted as a second line and the census read 11 line devices, not 9. A line is now the net that every such device of the cell gives.

@@ -20,9 +20,10 @@ STEADY = 1e-6
 PERIOD = 200e-9
 
 
-def role(device, lines):
+def role(device, lines, inner=()):
     """input and flip: any transistor of the core or of the flip switches, drawn or flat; bootstrap and booster:
-    the cells' own elsewhere; line: on a booster's gate line."""
+    the cells' own elsewhere, a booster drawn inside another cell found by its inner nets; line: on a booster's
+    gate line."""
     cells = [cell for cell, _ in device.cells]
     if CORE in cells:
         return "input"
@@ -30,20 +31,79 @@ def role(device, lines):
         return "flip"
     if BOOTSTRAP in cells:
         return "bootstrap"
-    if BOOSTER in cells:
+    if BOOSTER in cells or drawn_booster(device, inner):
         return "booster"
     if device.nodes["g"] in lines:
         return "line"
     return None
 
 
+def inner_nets(netlist):
+    """Nets of the booster cell that are not its ports."""
+    cell = netlist.subcircuits.get(BOOSTER)
+    if cell is None:
+        return set()
+    return {node for element in cell.instances for node in element.nodes} - set(cell.ports) - set(spice.GROUND)
+
+
+def inner_of(node, inner):
+    """The instance and inner net that an extracted net such as xreset_ctop stands for, or None."""
+    name = node.rsplit(".", 1)[-1]
+    found = [net for net in inner if name.startswith("x") and name.endswith(f"_{net}") and len(name) > len(net) + 2]
+    if not found:
+        return None
+    net = max(found, key=len)
+    return name[:-len(net) - 1], net
+
+
+def drawn_booster(device, inner):
+    """Whether a transistor touches an inner net of a booster drawn inside another cell and extracted flat."""
+    return any(inner_of(device.nodes[terminal], inner) for terminal in "dgs")
+
+
+def drawn_lines(devices, netlist, inner):
+    """Gate lines of boosters extracted flat. Each device of the booster cell that touches its gate port is looked
+    for among the flat devices by its model and the inner nets at its other terminals, and offers the net where
+    the cell has the gate port. Devices alike but for their gate offer other nets too, so a booster's line is the
+    net that every such device of the cell offers."""
+    cell = netlist.subcircuits.get(BOOSTER)
+    if cell is None:
+        return set()
+    offers, touching = {}, []
+    for index, element in enumerate(cell.instances):
+        names = dict(zip("dgs", element.nodes))
+        if "fet" not in element.model or BOOSTED_PORT not in names.values():
+            continue
+        touching.append(index)
+        anchored = [terminal for terminal, net in names.items() if net in inner]
+        for device in devices:
+            if device.model != element.model:
+                continue
+            for order in ("dgs", "sgd"):
+                flat = {terminal: device.nodes[other] for terminal, other in zip("dgs", order)}
+                found = [inner_of(flat[terminal], inner) for terminal in anchored]
+                if not found or any(match is None or match[1] != names[terminal] for match, terminal in zip(found, anchored)):
+                    continue
+                instances = {match[0] for match in found}
+                if len(instances) != 1:
+                    continue
+                offered = offers.setdefault(instances.pop(), {}).setdefault(index, set())
+                offered.update(flat[terminal] for terminal, net in names.items() if net == BOOSTED_PORT)
+    lines = set()
+    for offered in offers.values():
+        lines |= set.intersection(*(offered.get(index, set()) for index in touching))
+    return lines
+
+
 def stressed_devices(netlist):
     """The devices of every role, with parallel fingers (same gate and the same drain and source pair) counted once."""
     devices, ports, others, ground = spice.flatten(netlist)
+    inner = inner_nets(netlist)
     for device in others:
-        if any(cell in (CORE, FLIP, BOOTSTRAP, BOOSTER) for cell, _ in device.cells):
+        if any(cell in (CORE, FLIP, BOOTSTRAP, BOOSTER) for cell, _ in device.cells) or drawn_booster(device, inner):
             raise MeasurementError(f"{device.path} is a {device.model}, which the stress check does not cover")
-    lines = set()
+    loose = [device for device in devices if not any(cell in (CORE, FLIP, BOOTSTRAP, BOOSTER) for cell, _ in device.cells)]
+    lines = drawn_lines(loose, netlist, inner)
     for path, cell, mapping in ports:
         if cell == BOOSTER:
             if BOOSTED_PORT not in mapping:
@@ -51,7 +111,7 @@ def stressed_devices(netlist):
             lines.add(mapping[BOOSTED_PORT])
     chosen, roles, seen = [], {}, set()
     for device in devices:
-        kind = role(device, lines)
+        kind = role(device, lines, inner)
         if kind is None:
             continue
         key = (kind, device.model, device.nodes["g"], frozenset((device.nodes["d"], device.nodes["s"])))

@@ -79,12 +79,15 @@ proc bring_out_top {x y size side} {
 }
 
 # one finger of a kit transistor with its guard ring bottom on y (0 unless given)
+# tie 1 puts the ring's contacts on its right side, where the source strap crosses it; tie top puts them
+# on its top side, for a device whose source is not its body's rail
 # gencell leaves the box on the new instance
 # returns centre, ring edges, drain and source columns and the bottom gate contact
 proc place_finger {name type width length x {tie 0} {y 0}} {
     set y [on_grid $y]
     box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 x$name w $width l $length nf 1 guard 1 viagr [expr {$tie ? 100 : 0}]
+    set ring [expr {$tie eq "top" ? {viagt 100} : [list viagr [expr {$tie ? 100 : 0}]]}]
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 x$name w $width l $length nf 1 guard 1 {*}$ring
     lassign [box values] x1 y1 x2 y2
     foreach var {x1 y1 x2 y2} {
         set $var [expr {[set $var] * 0.005}]

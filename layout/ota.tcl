@@ -3,12 +3,25 @@
 
 set layout_dir [file normalize [file dirname [info script]]]
 source [file join $layout_dir devices.tcl]
+source [file join $layout_dir gate_booster.tcl]
 
 file mkdir build/layout
 cd build/layout
 
-# a saved ota.mag would bring back instances of generated cells that are not on disk
-file delete -force ota.mag
+# saved copies would bring back instances of generated cells that are not on disk
+file delete -force ota.mag gate_booster_10p5.mag
+
+# booster of the first-stage reset, kept with its ports, gate track and box before the arrays are reused
+set booster [draw_gate_booster 10.5]
+array set booster_port [array get port]
+set booster_gate $track(gate,bottom)
+set booster_exit [lindex $span(gate,bottom) 1]
+load $booster
+select top cell
+lassign [lmap value [box values] {expr {$value * 0.005}}] boosterleft boosterbottom boosterright boostertop
+array unset track
+array unset port
+array unset span
 
 load ota
 select top cell
@@ -60,6 +73,12 @@ proc draw_row {row y0 fingers top_nets bottom_nets} {
         draw_wire metal1 0.26 [dict get $device source] $y $strap $y
         lappend drops $strap $y $source
         lappend gates [dict get $device x] [dict get $device gate] $gate
+
+        # a ring tied on its top side drops from there to the row's own vss track; the via sits 0.05 above
+        # the ring's middle to keep clear of the upper gate contact
+        if {$tie eq "top"} {
+            lappend drops [dict get $device x] [expr {[dict get $device top] - 0.035}] vss
+        }
 
         # the unused upper gate contact is below the metal1 minimum area on its own
         set upper [expr {2 * $y - [dict get $device gate]}]
@@ -139,12 +158,13 @@ set twenty_units {a b b a a b b a a b}
 set nsink {nfet 1 1.5}
 set sinks [dict create a [list {*}$nsink outp vss cmfb 1] b [list {*}$nsink outn vss cmfb 1] d [list {*}$nsink vss vss vss 1]]
 set npair {nfet 14 0.9}
-set pair [dict create a [list {*}$npair x1n sp inp 0] b [list {*}$npair x1p sp inn 0] d [list {*}$npair vss vss vss 1]]
+set pair [dict create a [list {*}$npair x1n sp inp top] b [list {*}$npair x1p sp inn top] d [list {*}$npair vss vss vss 1]]
 set pload {pfet 14 0.25}
 set cascodes [dict create a [list {*}$pload x1n an pcas 1] b [list {*}$pload x1p ap pcas 1] d [list {*}$pload vdd vdd vdd 1]]
 set loads [dict create a [list {*}$pload an vdd ld 1] b [list {*}$pload ap vdd ld 1] d [list {*}$pload vdd vdd vdd 1]]
 set seconds [dict create a [list {*}$pload outp vdd x1n 1] b [list {*}$pload outn vdd x1p 1] d [list {*}$pload vdd vdd vdd 1]]
-set tails [dict create t {nfet 8 1 tail vss nbias 1} r {nfet 4 0.15 x1n x1p p1e 0} c {nfet 8 0.5 sp tail ncas 0}]
+set tails [dict create t {nfet 8 1 tail vss nbias 1} d {nfet 8 1 vss vss vss 1} r {nfet 4 0.15 x1n x1p reset_gate top}]
+set tail_cascodes [dict create c {nfet 8 0.5 sp tail ncas top} d {nfet 8 0.5 vss vss vss 1}]
 
 # sinks and second stage: two rows of 20, ABBA in one row and BAAB in the other (cross-coupled)
 set sink_order [centroid_row $twenty_units]
@@ -157,9 +177,9 @@ set rowdefs {}
 lappend rowdefs sink1 [fingers s1 [concat d $sink_order d] $sinks] {vss outp outn vss+} {cmfb vss}
 lappend rowdefs sink2 [fingers s2 [concat d $sink_cross d] $sinks] {vss outp outn vss+} {cmfb vss}
 # tail halves either side of the reset switch
-lappend rowdefs tail [fingers t [concat [lrepeat 11 t] r [lrepeat 11 t]] $tails] {tail vss x1n x1p vss+} {nbias p1e}
+lappend rowdefs tail [fingers t [concat d [lrepeat 11 t] r [lrepeat 11 t] d] $tails] {tail vss x1n x1p vss+} {nbias vss reset_gate}
 # tail cascode beside the tail, under the pair
-lappend rowdefs cascode [fingers c [lrepeat 22 c] $tails] {sp tail} {ncas}
+lappend rowdefs cascode [fingers c [concat d [lrepeat 22 c] d] $tail_cascodes] {sp tail vss} {ncas vss}
 # input pair: ABBAABBAABB, centre dummy, AABBAABBAAB, dummies at both ends
 set pair_fingers [fingers p $pair_order $pair]
 lappend rowdefs pair $pair_fingers {sp vss x1n x1p vss+} {inp inn vss}
@@ -205,6 +225,22 @@ foreach side {-1 1} {
 }
 set outer [expr {$xmax + 2.0 + ([llength $risers(-1)] - 1) * 0.8}]
 
+# reset booster under the sinks, inside the risers, its gate line on metal4 straight up to the tail
+# row, where the reset switch sits in the middle
+set booster_dx [on_grid [expr {-$xmax - 1.0 - $boosterleft}]]
+set booster_dy [on_grid [expr {$ylow - 1.5 - $boostertop}]]
+set line_x [expr {$booster_exit + $booster_dx + 1.0}]
+box [expr {$boosterleft + $booster_dx}]um [expr {$boosterbottom + $booster_dy}]um \
+    [expr {$boosterleft + $booster_dx}]um [expr {$boosterbottom + $booster_dy}]um
+getcell $booster
+identify xreset
+set line_y [expr {$booster_gate + $booster_dy}]
+draw_wire metal3 0.4 [expr {$booster_exit + $booster_dx - 0.2}] $line_y [expr {$line_x + 0.2}] $line_y
+draw_via via3 $line_x $line_y
+draw_wire metal4 0.3 $line_x $line_y $line_x $track(tail,reset_gate,bottom)
+draw_via via3 $line_x $track(tail,reset_gate,bottom)
+lappend reach(tail,reset_gate,bottom) $line_x
+
 # the crossing's ends, drawn below with the tracks
 lappend reach(pair,inp,bottom) -0.6
 lappend reach(pair,inp:r,bottom) -0.6
@@ -212,7 +248,7 @@ lappend reach(pair,inn,bottom) -1.6
 lappend reach(pair,inn:r,bottom) 0.6
 
 # summing nodes and bias inputs end in pins at the row ends, each summing node on its own side
-set pins {pair,inp,bottom {inp -1} pair,inn:r,bottom {inn 1} tail,nbias,bottom {nbias -1} tail,p1e,bottom {p1e 1}
+set pins {pair,inp,bottom {inp -1} pair,inn:r,bottom {inn 1} tail,nbias,bottom {nbias -1}
     cascode,ncas,bottom {ncas -1} loadcas,pcas,bottom {pcas -1}}
 foreach name [array names reach] {
     lassign [split $name ,] row net side
@@ -418,6 +454,21 @@ proc label_at {name layer x y} {
     label $name c $layer
 }
 
+# booster supplies on metal3 to the left risers, its clocks and vcm to pins under it
+set booster_base [expr {$boosterbottom + $booster_dy}]
+foreach {port net y} [list vdd vdd [expr {$booster_base - 1.2}] vss vss [expr {$booster_base - 2.2}] \
+        clkb p1eb [expr {$booster_base - 3.0}] clk p1e [expr {$booster_base - 3.0}] ref vcm [expr {$booster_base - 3.0}]] {
+    set x [expr {$booster_port($port) + $booster_dx}]
+    draw_wire metal2 0.2 $x $booster_base $x $y
+    if {$net in {vdd vss}} {
+        draw_via via2 $x $y
+        to_riser -1 $net $x $y
+        lappend claimed(-1) $y
+    } else {
+        pin $net metal2 $x $y
+    }
+}
+
 passives -1 x1n zp outp
 passives 1 x1p zn outn
 
@@ -441,6 +492,7 @@ foreach {name side} {x1n -1 x1p 1 ld -1 an -1 ap 1 sp -1 tail -1} {
     set ys [lsort -real $span($side,$name)]
     label_at $name metal2 $riser($side,$name) [lindex $ys 0]
 }
+label_at reset_gate metal4 $line_x [expr {($line_y + $track(tail,reset_gate,bottom)) / 2.0}]
 
 save ota
 gds write ota.gds

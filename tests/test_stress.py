@@ -256,3 +256,63 @@ def test_every_transistor_of_the_flip_switches_is_one_role(tmp_path):
 def test_bad_expectation_is_refused():
     with pytest.raises(SystemExit):
         main(["--expect", "core=28", "--list-nodes", "--deck", str(CASE / "run.sp")])
+
+
+BOOSTER_CELL = """.subckt gate_booster vdd vss clk clkb ref gate
+XM8 gate pgate ctop ctop sky130_fd_pr__pfet_01v8 L=0.15 W=5
+XM4 pgate gate ctop ctop sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XM5 cbot clk pgate vss sky130_fd_pr__nfet_01v8 L=0.15 W=4
+XM13 pgate gate cbot vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+XM6 ref clk cbot vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
+XM9 cbot gate ref vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
+XM12 cbot clkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4
+XC3 ctop cbot sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5
+.ends
+"""
+
+# the same OTA with its reset booster as a subcircuit and as Magic extracts it, flat with renumbered devices,
+# some of them with drain and source exchanged
+DRAWN_OTA = {
+    "schematic": """.subckt ota vdd vss inp x1n x1p p1e p1eb vcm
+xreset vdd vss p1e p1eb vcm reset_gate gate_booster
+XM12 x1n reset_gate x1p vss sky130_fd_pr__nfet_01v8 L=0.15 W=4
+XM1 x1n inp sp vss sky130_fd_pr__nfet_01v8 L=0.9 W=14
+.ends
+""",
+    "extracted": """.subckt ota vdd vss inp x1n x1p p1e p1eb vcm
+X3 reset_gate xreset_pgate xreset_ctop xreset_ctop sky130_fd_pr__pfet_01v8 l=0.15 w=5
+X7 xreset_ctop reset_gate xreset_pgate xreset_ctop sky130_fd_pr__pfet_01v8 l=0.15 w=1
+X9 xreset_pgate p1e xreset_cbot vss sky130_fd_pr__nfet_01v8 l=0.15 w=4
+X11 xreset_cbot reset_gate xreset_pgate vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42
+X12 vcm p1e xreset_cbot vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+X14 vcm reset_gate xreset_cbot vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5
+X15 vss p1eb xreset_cbot vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 m=4 mult=4
+X20 x1n reset_gate x1p vss sky130_fd_pr__nfet_01v8 l=0.15 w=4
+X21 sp inp x1n vss sky130_fd_pr__nfet_01v8 l=0.9 w=14
+X30 xreset_ctop xreset_cbot sky130_fd_pr__cap_mim_m3_1 l=9.5 w=9.5
+.ends
+""",
+}
+
+
+@pytest.mark.parametrize("view, line", [("schematic", "xdut.xm12"), ("extracted", "xdut.x20")])
+def test_booster_drawn_inside_the_ota_in_either_view(tmp_path, view, line):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* deck\nxdut vdd 0 inp x1n x1p p1e p1eb vcm ota\n.end\n")
+    (tmp_path / "cells.spice").write_text(BOOSTER_CELL + DRAWN_OTA[view])
+    devices, _, roles = stressed_devices(spice.read(deck, [tmp_path / "cells.spice"]))
+    # M6 and M5 are alike M9 and M13 but for their gate, so p1e is no line; the pair is in no role
+    assert sorted(roles.values()) == ["booster"] * 7 + ["line"]
+    assert [path for path, kind in roles.items() if kind == "line"] == [line]
+    assert next(device for device in devices if device.path == line).nodes["g"] == "xdut.reset_gate"
+
+
+def test_extracted_booster_without_its_battery_switch_has_no_line(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* deck\nxdut vdd 0 inp x1n x1p p1e p1eb vcm ota\n.end\n")
+    flat = "\n".join(line for line in DRAWN_OTA["extracted"].splitlines() if not line.startswith("X3 "))
+    (tmp_path / "cells.spice").write_text(BOOSTER_CELL + flat + "\n")
+    _, _, roles = stressed_devices(spice.read(deck, [tmp_path / "cells.spice"]))
+    assert "line" not in roles.values()
+    with pytest.raises(MeasurementError, match="booster holds 6, not 7; line holds 0, not 1"):
+        check_counts(roles, {"input": 0, "flip": 0, "bootstrap": 0, "booster": 7, "line": 1})

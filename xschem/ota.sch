@@ -15,6 +15,8 @@ C {iopin.sym} -300 280 0 0 {name=p8 lab=nbias}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=p1e}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=ncas}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=pcas}
+C {iopin.sym} -300 440 0 0 {name=p12 lab=p1eb}
+C {iopin.sym} -300 480 0 0 {name=p13 lab=vcm}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 W=154
 L=0.9
@@ -323,10 +325,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l79 sig_type=std_logic lab=x1n}
-C {lab_pin.sym} -20 1100 0 0 {name=l80 sig_type=std_logic lab=p1e}
+C {lab_pin.sym} -20 1100 0 0 {name=l80 sig_type=std_logic lab=reset_gate}
 C {lab_pin.sym} 20 1100 0 1 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1130 0 1 {name=l82 sig_type=std_logic lab=x1p}
-T {first-stage reset in track} 40 1140 0 0 0.2 0.2 {}
+T {first-stage reset in track, on a boosted gate: x1 sits one load vsg below vdd, up to 1.2 v at 1.98 v and 85 c, where p1e alone leaves no overdrive} 40 1140 0 0 0.2 0.2 {}
+C {gate_booster.sym} 420 1100 0 0 {name=xreset c3_width=10.5}
+C {lab_pin.sym} 320 1050 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 1070 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1090 0 0 {name=l85 sig_type=std_logic lab=p1e}
+C {lab_pin.sym} 320 1110 0 0 {name=l86 sig_type=std_logic lab=p1eb}
+C {lab_pin.sym} 320 1130 0 0 {name=l87 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 320 1150 0 0 {name=l88 sig_type=std_logic lab=reset_gate}
+T {riding on vcm; c3_width 10.5 for k near 0.69 drawn with the mim low: the gate stays 0.2 v over the threshold at 1.98 v and 85 c, and within vdd + 0.1 v of x1 at 1.62 v and -40 c with the mim high} 340 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1360 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1330 0 1 {name=l201 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 0 1390 0 1 {name=l202 sig_type=std_logic lab=outp}

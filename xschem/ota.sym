@@ -9,9 +9,9 @@ S {}
 E {}
 
 L 4 -80 -20 80 -20 {}
-L 4 -80 220 80 220 {}
-L 4 -80 -20 -80 220 {}
-L 4 80 -20 80 220 {}
+L 4 -80 260 80 260 {}
+L 4 -80 -20 -80 260 {}
+L 4 80 -20 80 260 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 7 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -45,5 +45,11 @@ T {ncas} -75 174 0 0 0.2 0.2 {}
 B 5 -102.5 197.5 -97.5 202.5 {name=pcas dir=inout}
 L 7 -100 200 -80 200 {}
 T {pcas} -75 194 0 0 0.2 0.2 {}
-T {@symname} -60 225 0 0 0.3 0.3 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=p1eb dir=inout}
+L 7 -100 220 -80 220 {}
+T {p1eb} -75 214 0 0 0.2 0.2 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=vcm dir=inout}
+L 7 -100 240 -80 240 {}
+T {vcm} -75 234 0 0 0.2 0.2 {}
+T {@symname} -60 265 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.3 0.3 {}

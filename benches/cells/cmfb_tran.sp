@@ -22,7 +22,7 @@ vp2b p2b 0 pulse({vsup} 0 100n 1n 1n 96n 200n)
 .model swb sw vt={vsup/2} vh=0 ron=300 roff=1e12
 .subckt holdcm vdd vcm inp inn p1 p1e p1eb p2 p2b
 xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
-xota vdd 0 sumn sump outp outn cmfb nbias p1e ncas pcas ota
+xota vdd 0 sumn sump outp outn cmfb nbias p1e ncas pcas p1eb vcm ota
 xcmfb vdd 0 p1e p1eb p2 p2b vcm vbcm outp outn cmfb cmfb
 xcsp sump botp sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 MF=1 m=1
 xcsn sumn botn sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 MF=1 m=1

@@ -8,7 +8,7 @@
 * one copy of the hold loop per probe run, so each ac sweep sees one injection
 .subckt holdloop vdd vcm refp refn dmv=0 dmi=0 cmv=0 cmi=0
 xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
-xota vdd 0 ip in otaoutp otaoutn cmr nbias 0 ncas pcas ota
+xota vdd 0 ip in otaoutp otaoutn cmr nbias 0 ncas pcas vdd vcm ota
 
 * flip path, sample caps, summing-node parasitics, load
 rflipp outp botp 500

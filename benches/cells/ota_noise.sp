@@ -11,7 +11,7 @@
 vdd vdd 0 {vsup}
 vcm vcm 0 {vcm}
 xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
-xota vdd 0 sumn sump outp outn cmr nbias 0 ncas pcas ota
+xota vdd 0 sumn sump outp outn cmr nbias 0 ncas pcas vdd vcm ota
 
 * flip path, sample caps, summing-node parasitics, load
 rflipp outp botp 150 noisy=0

@@ -8,7 +8,7 @@
 vdd vdd 0 {vsup}
 vcm vcm 0 {vcm}
 xbias vdd 0 nbias vbcm ncas pcas vr vrb bias
-xota vdd 0 sumn sump outp outn cmr nbias 0 ncas pcas ota
+xota vdd 0 sumn sump outp outn cmr nbias 0 ncas pcas vdd vcm ota
 
 * sample caps, summing-node parasitics, load
 xcsp sump botp sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 MF=1 m=1

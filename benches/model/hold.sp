@@ -22,7 +22,7 @@ xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 save v(voutp) v(voutn) v(p2) v(p1e) v(level)
 tran 0.5n 6.2u 0 1n
 wrdata hold.txt v(voutp) v(voutn) v(p2) v(p1e) v(level)

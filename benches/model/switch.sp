@@ -23,7 +23,7 @@ vbotn botn 0 pwl(0 0.6 100n 0.6 200n 1.2)
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 save v(in) v(bot) v(sink) v(p1) i(vtopn)
 tran 0.1n 6.2u 0 0.5n
 wrdata switch.txt v(in) v(bot) v(sink) v(p1)
