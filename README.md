@@ -10,9 +10,9 @@ vinp --Rs--[boot_switch]--botp--||Cs--topp---+--[OTA]--+-- voutp -- 2 pF
       (mirror image for vinn, botn, topn, voutn)       CMFB, bias (nbias, vbcm, vr)
 ```
 
-The summing nodes are reset to vr and the two outputs are shorted together during p1e. The sample is taken when p1e opens, so the input switch's signal-dependent charge never reaches the summing nodes. vr is an internal level of 1.01 to 1.09 V from the bias cell that follows the input pair's Vgs plus the cascoded tail's saturation voltage, so in hold the summing nodes sit where the OTA's first stage has its headroom, whatever the converter's vcm. The outputs are never tied to vcm, so the CMFB keeps control of the output common mode in both phases and vcm carries no DC current from the OTA. An NMOS on p1e also shorts the OTA's first-stage outputs in track, so no hold starts from the previous sample.
+The summing nodes are reset to vr and the two outputs are shorted together during p1e. The sample is taken when p1e opens, so the input switch's signal-dependent charge never reaches the summing nodes. vr is an internal level of 1.01 to 1.09 V from the bias cell that follows the input pair's Vgs plus the cascoded tail's saturation voltage, so in hold the summing nodes sit where the OTA's first stage has its headroom, whatever the converter's vcm. The outputs are never tied to vcm, so the CMFB keeps control of the output common mode in both phases and vcm carries no DC current from the OTA. An NMOS also shorts the OTA's first-stage outputs while p1e is high, so no hold starts from the previous sample. Those outputs sit one load Vsg below vdd, up to 1.2 V at 1.98 V and 85 C, so the NMOS takes its gate from a gate booster of the OTA's own that rides on vcm. A row of the project's own holds the first-stage difference left when p1e falls to at most 0.5% of the previous held sample, read from the sfdr testbench (0.05% at ss_hot with the OTA extracted, revision a2f224b).
 
-The OTA has an NMOS input pair on a short tail under a cascode, cascoded PMOS loads with their own common-mode sense, a PMOS second stage with NMOS sinks and Miller compensation with Rz. The CMFB node drives the sinks, so the common-mode path inverts once. The input switches and the sampling capacitors form the drawn core, sh_core, which `layout/sh_core.tcl` draws in Magic from the kit's devices: two mirrored bootstrap cells and a 2 by 4 common-centroid array of 0.5 pF units in a ring of dummies, with the summing nodes on metal4 over the array (doc/sh_core_layout.png, made by `python3 -m klaxon.plots`). It is 22,434 µm² in area. The OTA (`layout/ota.tcl`, 37,860 µm²) is drawn as rows of single fingers, each in its own ring: the input pair as a common centroid of eleven fingers a side with dummies, loads, load cascodes, sinks and second stage interdigitated, the tail and its cascode beside the pair, and the Miller capacitors, Rz, the sense resistors and the output loads mirrored on either side (doc/ota_layout.png). The flip switches (`layout/flip_switches.tcl`, 14,890 µm²) hold the two gate boosters with the summing-node resets and the output short above a bus channel and the two flip switches mirrored below it (doc/flip_switches_layout.png). Each drawn block has a configuration of its own with one row on the block alone: the OTA's open-loop gain at both ends of the summing-node span, at least 66 dB, and the flip switch's on-resistance with the outputs at vcm ± 0.3 V, at most 200 Ω, which adds 1% to the hold loop's time constant. The CMFB and the bias are simulated from their schematics with estimated wire loads.
+The OTA has an NMOS input pair on a short tail under a cascode, cascoded PMOS loads with their own common-mode sense, a PMOS second stage with NMOS sinks and Miller compensation with Rz. The CMFB node drives the sinks, so the common-mode path inverts once. The input switches and the sampling capacitors form the drawn core, sh_core, which `layout/sh_core.tcl` draws in Magic from the kit's devices: two mirrored bootstrap cells and a 2 by 4 common-centroid array of 0.5 pF units in a ring of dummies, with the summing nodes on metal4 over the array (doc/sh_core_layout.png, made by `python3 -m klaxon.plots`). It is 22,434 µm² in area. The OTA (`layout/ota.tcl`, 48,229 µm² at revision a2f224b) is drawn as rows of single fingers, each in a ring tied to its rail with contacts: the input pair as a common centroid of eleven fingers a side, loads, load cascodes, sinks and second stage interdigitated, the tail and its cascode beside the pair, every matched row ended with dummies, the reset's gate booster under the sinks, and the Miller capacitors, Rz, the sense resistors and the output loads mirrored on either side (doc/ota_layout.png, of revision 279beab). The flip switches (`layout/flip_switches.tcl`, 14,890 µm²) hold the two gate boosters with the summing-node resets and the output short above a bus channel and the two flip switches mirrored below it (doc/flip_switches_layout.png). Each drawn block has a configuration of its own with one row on the block alone: the OTA's open-loop gain at both ends of the summing-node span, at least 66 dB at the four corners and at ss with low passives and ff with high passives at 1.62 V and both ends of the temperature range (at ss, -40 C and low passives it reads 65.7 dB and stays on the pending list), and the flip switch's on-resistance with the outputs at vcm ± 0.3 V, at most 200 Ω, which adds 1% to the hold loop's time constant. The CMFB and the bias are simulated from their schematics with estimated wire loads.
 
 ## Results
 
@@ -124,7 +124,7 @@ The model's fitted figures of the sign-off run of revision 279beab:
 
 SUPPLY_GAIN now reads about -110 dB at every corner. Without mismatch the two halves of the schematic's hold operating point are equal and it had read below 1e-12 (revision 43014c8); the extracted OTA and flip switches are not exactly symmetric, so a small coupling remains. The spur testbench's mismatch samples still carry most of the supply spur, which the model does not reproduce.
 
-model_agreement compares like with like. The model testbench runs the sfdr testbench's own deck at the same corner in the same sign-off run (sh_core, the OTA and the flip switches extracted, tone at bin 61 of 128, six periods skipped) and the model at the same tone and record length, sampled at the same instant (195.5 ns, 95 ns after the p2 edge), with its noise off. The model reads 0.6 to 1.8 dB above the transistors in the run of revision 279beab, so it leaves out a share of the distortion. The largest gap is 1.81 dB at ss_cold, against 2.68 dB at tt with the OTA from its schematic (revision 43014c8). In the transistor record the third harmonic sets the SFDR at every corner. A Python copy of the model's equations, run on a fit of the circuit of revision fd53942 at tt, gave -111.5 dBc from the hold transfer alone and -118.9 dBc from the switch resistance alone, so the model's third harmonic comes mostly from the hold. The held output after a step also depends on the previous sample, because the output short leaves part of it at the end of track (RESET_TAU is 20 ns at ss_hot). A staircase that held each level for two periods, run outside signoff at ss_hot on the circuit of revision fd53942, read up to 0.26 mV between the first and second sample of a level, and its second samples gave a third harmonic 5 dB higher than the first. The hold staircase therefore steps between levels of opposite sign, as the tone at bin 61 of 128 does, and the fitted loop gain holds that memory for tones near half the sample rate. At low input frequencies the model keeps the same transfer, so its SFDR there is an estimate. Ron is fitted from boot_switch's schematic while the transistor run uses the extracted core, whose switch has the same devices.
+model_agreement compares like with like. The model testbench runs the sfdr testbench's own deck at the same corner in the same sign-off run (sh_core, the OTA and the flip switches extracted, tone at bin 61 of 128, six periods skipped) and the model at the same tone and record length, sampled at the same instant (195.5 ns, 95 ns after the p2 edge), with its noise off. The model reads 0.6 to 1.8 dB above the transistors in the run of revision 279beab, so it leaves out a share of the distortion. The largest gap is 1.81 dB at ss_cold, against 2.68 dB at tt with the OTA from its schematic (revision 43014c8). In the transistor record the third harmonic sets the SFDR at every corner. A Python copy of the model's equations, run on a fit of the circuit of revision fd53942 at tt, gave -111.5 dBc from the hold transfer alone and -118.9 dBc from the switch resistance alone, so the model's third harmonic comes mostly from the hold. The held output after a step also depended on the previous sample, because the OTA's first stage, whose reset then had a plain gate, kept part of it at the end of track (RESET_TAU is 20 ns at ss_hot). A staircase that held each level for two periods, run outside signoff at ss_hot on the circuit of revision fd53942, read up to 0.26 mV between the first and second sample of a level, and its second samples gave a third harmonic 5 dB higher than the first. The hold staircase therefore steps between levels of opposite sign, as the tone at bin 61 of 128 does, and the fitted loop gain holds that memory for tones near half the sample rate. At low input frequencies the model keeps the same transfer, so its SFDR there is an estimate. Ron is fitted from boot_switch's schematic while the transistor run uses the extracted core, whose switch has the same devices.
 
 ### Numerical floor of the sfdr testbench
 
