@@ -259,7 +259,7 @@ With the OTA and the flip switches extracted, the whole sign-off run of revision
 First-stage reset without overdrive
 -----------------------------------
 
-The first-stage outputs sit one load Vsg below vdd, from 0.53 V at ss, 1.62 V and -40 C to 1.20 V at ff, 1.98 V and 85 C, so the reset's plain gate on p1e had 19 mV of overdrive over its body-raised threshold at ss_hot and at most 12 mV at 1.98 V and 85 C at any process (a twin of M12 at the OTA testbench's operating point, schematic of revision 6f60b8c). At ss_hot 4.6% of the previous sample stayed in the first stage when p1e fell, and the SFDR was 88.1 dB. A wider M12 lowers its resistance but not its overdrive, a body tied to the source in its own well still left 127 to 181 mV at 85 C, and a lower first-stage level would take the input pair's headroom. M12 now has a gate_booster of its own on vcm (C3 10.5 µm). Drawn and extracted, its overdrive is 291 to 691 mV and its gate stays 1.57 V or less above the first stage over every process, passives, supply end and temperature end (``make resetgrid RESET_VIEW=extracted``). The share left at ss_hot is 0.05% and the SFDR 98.6 dB. The booster draws about 1.1 µA from vcm, which raises the vcm current at ff_cold from 3.5 to 4.6 µA against 5 µA.
+The first-stage outputs sit one load Vsg below vdd, from 0.53 V at ss, 1.62 V and -40 C to 1.20 V at ff, 1.98 V and 85 C, so the reset's plain gate on p1e had 19 mV of overdrive over its body-raised threshold at ss_hot and at most 12 mV at 1.98 V and 85 C at any process (a twin of M12 at the OTA testbench's operating point, schematic of revision 6f60b8c). At ss_hot 4.6% of the previous sample stayed in the first stage when p1e fell, and the SFDR was 88.1 dB. A wider M12 lowers its resistance but not its overdrive, a body tied to the source in its own well still left 127 to 181 mV at 85 C, and a lower first-stage level would take the input pair's headroom. M12 now has a gate_booster of its own on vcm (C3 10.5 µm). Drawn and extracted, its overdrive is 291 to 691 mV and its gate stays 1.57 V or less above the first stage over every process, passives, supply end and temperature end (``make resetgrid RESET_VIEW=extracted``). The share left at ss_hot is 0.05% and the SFDR 98.6 dB. The booster draws about 1.2 µA from vcm, which raises the vcm current at ff_cold from 3.5 to 4.7 µA against 5 µA.
 
 Reset booster weaker once drawn
 -------------------------------
