@@ -232,14 +232,14 @@ C {lab_pin.sym} 660 470 0 1 {name=l50 sig_type=std_logic lab=vrsrc}
 T {input pair units} 680 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 440 0 0 {name=R3
 W=1.41
-L=45.57
+L=42
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 960 410 0 1 {name=l51 sig_type=std_logic lab=vrsrc}
 C {lab_pin.sym} 960 470 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {tail stack and pair headroom} 1000 480 0 0 0.2 0.2 {}
+T {tail stack and pair headroom, short enough that the pair keeps 0.18 v at the top of the span with res low at 1.62 v} 1000 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 440 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 410 0 1 {name=l54 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1280 470 0 1 {name=l55 sig_type=std_logic lab=vss}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 340 660 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 690 0 1 {name=l63 sig_type=std_logic lab=vrbsrc}
 C {sky130_fd_pr/res_high_po.sym} 640 660 0 0 {name=R4
 W=1.41
-L=134.43
+L=123.9
 model=res_high_po
 spiceprefix=X
 mult=1}
