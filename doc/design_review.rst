@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Rows F2 to F8 come from a later review of the circuit with the hold loop still undrawn, and each names its own run. Row F11 comes from the review of the drawn hold loop and names its own run. Unless a row names another run, every figure comes from the whole sign-off run of revision fd53942 (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Rows F2 to F8 come from a later review of the circuit with the hold loop still undrawn, and each names its own run. Rows F9 to F14 come from the review of the drawn hold loop and name their own runs, most of them the whole sign-off run of revision c07c020 on a clean clone (``taskset -c 0-1 bash .ci/run``), in which sh_core, the OTA and the flip switches are simulated from their joined extractions. Unless a row names another run, every figure comes from the whole sign-off run of revision fd53942 (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The first transistor-level circuit was read and simulated at single corners by t
    * - C7
      - The stress measurement found bootstrap devices by hierarchy, so a flat extracted sh_core lost its 28 input-switch devices and still passed.
      - false pass on the extracted core
-     - A fixed count of devices in each role (input 28, bootstrap 28, booster 48, line 11), with parallel fingers counted once, and an error on any shortfall or excess.
+     - A fixed count of devices in each role, with parallel fingers counted once (input 28, bootstrap 28, booster 48 and line 11 when it was written; since the flip switches and the OTA's reset booster, input 28, flip 55, bootstrap 0, booster 36 and line 9, as the sign-off configuration expects), and an error on any shortfall or excess.
      - ``tests/test_stress.py`` on a flat sh_core case in tests/cases/stress/: complete it passes, with one device removed it raises. The stress testbench on the extracted core counts 28 input devices.
    * - C8
      - The phase margin was read at the first falling unity crossing, so a second crossing would go unseen.
@@ -173,12 +173,37 @@ The first transistor-level circuit was read and simulated at single corners by t
      - The sense resistors are 0.35 µm wide and 403 µm long (13 drawn segments), Rz 5.73/4.2, the bias's resistors 1.41 µm wide at the same resistance, and the Miller capacitors 30 µm units.
      - LVS of the drawn OTA matches its re-sized schematic (``signoff run signoff/ota.toml``, revision 279beab). On the re-sized schematics of revision 7418a91: phase margin 74.8, 75.0, 71.5 and 80.8 degrees at tt, ss_cold, ss_hot and ff_cold, noise 134.8 µV at ff, 1.62 V and 85 C, bias current 8.5 µA and bias up in 0.51 µs at ss_cold (``signoff sim`` loop, noise and startup).
    * - F4
-     - A whole .ci/run took 11.6 minutes on 8 cores and 61.6 minutes on two (revision 3cd2441). Each drawn block adds an extraction and makes the whole-IP testbenches slower.
+     - A whole .ci/run took 11.6 minutes on 8 cores and 61.6 minutes on two (revision 3cd2441), and 81.6 minutes on two once the OTA and the flip switches were drawn (revision 1ad6927), because every finger of a drawn block was a device of its own in the extraction.
      - CI fails to land on a small machine
-     - The drawn blocks' own testbenches are one operating point and one .ac at each corner. The CPU minutes of every testbench are counted from the run folders.
-     - The whole sign-off run of revision 279beab on 8 cores took 31.2 minutes of wall time and 162 CPU minutes (README, CPU time). ``taskset -c 0-1 bash .ci/run`` on a clean clone of revision 2d425ce spent 75.8 minutes on the rows of klaxon_hold alone (all 16 met), before its planted faults, the OTA and sh_core, so the whole run is over the 75-minute aim, so the item stands open in signoff/pending. Joining the identical parallel fingers of the drawn blocks into one device each halves the sfdr testbench's time at tt (4.3 to 2.2 minutes, 104.87 against 105.06 dB), which is the next step (doc/failures.rst).
+     - One step in ``make layout`` joins the identical parallel fingers of every drawn block's extraction into one device with m and mult equal (``python3 -m klaxon.join``), and signoff simulates that netlist through its ``extracted`` key. The drawn blocks' own testbenches are one operating point and one .ac at each corner, and the bootstrap fault is caught by the short stress testbench.
+     - ``make joincheck`` at tt with mismatch off: settling 37.035 ns joined and unjoined, spur -83.17 and -83.14 dBFS, SFDR 104.38 and 105.06 dB at the sign-off tolerances and 105.00 and 105.03 dB at reltol 1e-5 (design failures, Whole-IP testbenches slower on the drawn blocks). ``taskset -c 0-1 bash .ci/run`` on a clean clone of revision c07c020: TWO_CORE_MINUTES minutes in all (README, CPU time).
+   * - F9
+     - The re-size for noise raised the OTA's first-stage outputs to 0.78 V at ss_hot, where the first-stage reset M12 (4/0.15, plain gate on p1e) had 19 mV of overdrive, and at most 12 mV at 1.98 V and 85 C. 4.6% of the previous sample stayed in the first stage when p1e fell, and the SFDR at ss_hot was 88.1 dB (revision 1ad6927).
+     - loses 11 dB of SFDR
+     - M12 takes its gate from a gate booster of the OTA's own riding on vcm (C3 10.5 µm), drawn under the sinks in layout/ota.tcl. The design failure note that called a plain gate enough and the README's account of the memory are corrected.
+     - ``make resetgrid RESET_VIEW=extracted`` over every process, passives, supply end and temperature end: overdrive 291 to 691 mV, 131 to 602 Ω, gate at most 1.573 V above the first stage at 1.62 V. The project's own row first_stage_reset, the first-stage difference left when p1e falls as a share of the previous held sample, at most 0.5%: 0.022, 0.015, 0.049 and 0.010% at tt, ss_cold, ss_hot and ff_cold (4.59% at ss_hot before). SFDR at ss_hot 88.1 dB before and 101.1 dB after.
+   * - F10
+     - The OTA's own gain row was not run at the crossings: 65.70 dB at ss, 1.62 V, -40 C with res and cap low, inputs at vr + 90 mV, where the input pair had 0.16 V of drain headroom.
+     - the project's own row misses inside the specified range
+     - vr's I·R resistor is 42 µm long in place of 45.57 µm, which lowers vr by 25 to 37 mV and gives the pair 0.18 V, since the tail cascode had headroom to spare at the bottom of the span. The crossings are corners of signoff/ota.toml.
+     - ``signoff run signoff/ota.toml``: 72.1, 69.8, 70.2 and 72.1 dB at tt, ss_cold, ss_hot and ff_cold, 67.6 and 68.3 dB at ss with low passives (-40 and 85 C), 68.0 and 67.6 dB at ff with high passives, all at 1.62 V. The inner common-mode loop gain rose to 0.228 at ss_cold at the bottom of the span against 0.5 (loop testbench).
    * - F11
      - In a hold longer than the 5 MS/s one the output common mode settled away from vcm, -41.0 mV at ss_hot after 1.1 µs with a full-scale sample (hold_cm testbench, revision 8aa2265), while the output common-mode row reads it 95 ns into the hold.
      - output leaves its range at lower sample rates
-     - The CMFB node floats in hold and carries the level that the track phase leaves on it, which a weak first-stage reset raises (F9). The sense capacitors are 400 fF, which lowers the sink gates' share of that step from about 1.5 to 0.4 (design failures, Output common mode away from vcm in a long hold). A first-stage reset of 16 µm in the OTA removes most of the step.
-     - the project's own row hold_common_mode, at most 30 mV at the end of a 1.1 µs hold (``signoff sim signoff/klaxon_hold.toml hold_cm``, revision 6a74590): 5.1, 7.4, 13.0 and 1.5 mV at tt, ss_cold, ss_hot and ff_cold, and 2.5 mV at ff, 1.62 V and 85 C. With M12 16 µm wide on a copy of the ss_hot deck it reads 2.3 mV.
+     - The CMFB node floats in hold and carries the level that the track phase leaves on it, which the weak first-stage reset raised (F9). The sense capacitors are 400 fF, which lowers the sink gates' share of that step from about 1.5 to 0.4 (design failures, Output common mode away from vcm in a long hold), and the boosted reset removes most of the step.
+     - the project's own row hold_common_mode, at most 30 mV at the end of a 1.1 µs hold, with the drift over its last 300 ns beside it: 1.6, 6.3, 1.7 and 0.2 mV at tt, ss_cold, ss_hot and ff_cold, drifting at most 0.04 mV/µs.
+   * - F12
+     - Magic counts metal4 over metal3 inside every MIM unit, about 77 fF on a 30 µm unit, and the README said that this added 318 fF to each side's Miller capacitance in silicon. capm lies between the two metals, so it is not physical.
+     - extracted noise and crossover slightly optimistic
+     - The README states it as an extraction artefact, the kit notes cover it, and its pending row is gone. ``make mimcheck`` runs copies of the extracted netlists without it (``python3 -m klaxon.mimoverlap``).
+     - On the circuit of revision 1ad6927: noise at ff, 1.62 V and 85 C 131.7 µV with the overlap and 134.4 µV without, crossover at ss_cold 22.3 and 22.9 MHz, phase margin 73.95 and 73.62 degrees.
+   * - F13
+     - The flip measurement read a near-zero resistance where a flip switch was wired to the other output. The stress row's role counts in C7 (28, 28, 48, 11) no longer matched the configuration.
+     - false pass, and a stale record
+     - klaxon.flip refuses a run whose four readings lie more than a factor of two apart, as well as a current from the output into the bottom plate. C7 now gives the counts of the configuration.
+     - ``tests/test_flip.py``: the flip testbench's record with xflipp between botp and outn (schematic, tt) raises, and so does the same record with only its near-zero end. The stress testbench counts input 28, flip 55, bootstrap 0, booster 36 and line 9 devices.
+   * - F14
+     - The input pair's own rings carried no contact, and the tail and tail-cascode rows had no end dummies.
+     - substrate pickup and edge mismatch in the most sensitive devices
+     - Every ring of the OTA is tied with contacts to its rail, and every matched row ends with dummies.
+     - ``signoff run signoff/ota.toml``: DRC (Magic and KLayout) clean, LVS match, open_loop_gain met at all eight corners, the planted pair fault caught by LVS.

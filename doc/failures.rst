@@ -256,6 +256,8 @@ Whole-IP testbenches slower on the drawn blocks
 
 With the OTA and the flip switches extracted, the whole sign-off run of revision 279beab took about 165 CPU minutes against 126 with sh_core alone extracted, and the sfdr testbench at tt 4.3 minutes against 3.2 to 3.8. Every finger of the drawn blocks sits in its own ring, so the extraction lists each as a device of its own: 364 transistor lines in that run's netlist against 152 when the identical parallel fingers of the OTA and the flip switches are joined into one device with m. A copy of the sfdr deck of that run at tt with the fingers joined (identical nets, sizes and areas, so the join is exact for the models) ran in 2.2 minutes instead of 4.3 and gave 104.87 dB against 105.06 dB and the same output common mode. On two cores ``.ci/run`` of revision 2d425ce spent 75.8 minutes on the rows of klaxon_hold alone, over the 75-minute aim for the whole run, and the joined fingers are not yet the signed-off view.
 
+Every drawn block's extraction now goes through one step, ``make layout``, which writes Magic's extraction with ``signoff extract`` and joins identical parallel devices (same model, nets, width and length) into one device with m and mult equal (``python3 -m klaxon.join``), so the kit's mismatch sees the whole area. The joined netlist is what signoff simulates, through its ``extracted`` key. It keeps every wiring capacitor, and where the fingers' junction areas differ it gives each the mean, which keeps their sum. The OTA falls from 244 devices to 39 and the sfdr testbench at tt from 3.9 to 1.6 minutes. With mismatch off at tt (``make joincheck`` on revision d8a7af4, whose circuit is that of 1ad6927) the joined and Magic's own netlists give 37.035 ns of settling both, a spur of -83.17 and -83.14 dBFS, and 104.38 and 105.06 dB of SFDR. With reltol 1e-5 and half the time step the two SFDR figures are 105.00 and 105.03 dB, so the 0.7 dB at the sign-off tolerances is the simulator's own error. Over the five mismatch samples the joined netlist gives a spur of -83.27 to -82.48 dBFS (sigma 0.31 dB) against -83.29 to -82.90 dBFS (0.15 dB), and an offset of -1.98 to 2.86 mV (sigma 1.86 mV) against -3.27 to 2.33 mV (2.03 mV). A joined device takes one draw where its fingers took several, so the samples cannot agree one by one, and the spreads agree in size.
+
 Output common mode away from vcm in a long hold
 -----------------------------------------------
 
@@ -322,7 +324,7 @@ At ss, 1.62 V, -40 C with res and cap low the OTA's own gain row reads 65.7 dB a
      - 68.0 dB
      - 37 mV more drain headroom at the crossing, but the narrower pair lost as much gm
 
-The OTA keeps its sizes, and the row stays open at that crossing (signoff/pending). The fix needs vr's I·R term to follow the tail current, or the bias's replicas to follow longer OTA units.
+The OTA keeps its sizes. The headroom came from vr instead. At the bottom of the span the tail cascode had about 0.1 V across it against a Vdsat of 0.06 V at the cold corners, so vr could give up some of its I·R term, which grows as the resistors fall. vr's resistor R3 is now 42 µm long in place of 45.57 µm (vrb's copy R4 123.9 µm in place of 134.43), which lowers vr by 25 to 37 mV and gives the pair 0.18 V at the crossing. The OTA testbench then reads 67.6 dB at ss, 1.62 V, -40 C with the passives low, 67.6 dB at ff, 1.62 V, 85 C with them high and 69.8 dB or more at the four locked corners, while the tail cascode keeps 0.078 V against a Vdsat of 0.056 V at the bottom of the span at its worst (ff, 1.62 V, -40 C, passives high). These figures come from ``signoff sim signoff/ota.toml gain`` on revision b118e5f, the OTA extracted.
 
 Repeated instants in the sfdr record
 ------------------------------------
@@ -333,3 +335,13 @@ Reset clock counted as a booster line
 -------------------------------------
 
 The stress census first found the gate line of the OTA's booster, which extraction leaves flat, from each booster device that touches the cell's gate port and has the right inner nets. M6 and M5 have the same nets as M9 and M13 but for their gate, so p1e counted as a second line and the census read 11 line devices, not 9. A line is now the net that every such device of the cell gives.
+
+Settling at ss_hot slower with the reset boosted
+------------------------------------------------
+
+With the first-stage reset boosted, the settling at ss_hot went from 43.5 ns (revision 1ad6927) to 48.1 ns, while tt and ss_cold became faster. The weak reset had left about 5% of the previous sample in the first stage, so each hold started 30 mV on the far side of zero and approached its final value from below. Every hold now starts within 1 mV of zero, slews sooner and overshoots by 1.8 mV at 40 ns, and the overshoot decays with about 5 ns to within 0.6 mV at 48 ns (settling testbench at ss_hot with ``--samples 0``, revision c07c020, against the same run on revision 1ad6927). The old vr gave the same 48.0 ns, so the change comes from the reset alone.
+
+Supply coupling without mismatch
+--------------------------------
+
+The model's SUPPLY_GAIN, the .ac gain from vdd to the differential output in the hold operating point without mismatch, rose from -108.2 to -103.1 dB at tt. Without mismatch it comes only from the small differences between the two extracted halves. A copy of the noise testbench with the OTA's reset gate tied to vss gave the same 6.96e-6, and the CMFB's former 100 fF sense capacitors gave 6.28e-6, so most of the move follows the OTA's redrawn layout (revision c07c020, noise testbench at tt, 85 C and 1.8 V). The supply spur row, which carries mismatch, lies far above this coupling.
