@@ -19,6 +19,7 @@ BENCHES = ROOT / "benches"
 PERIOD = 200e-9
 SKIPPED = 6
 INPUT_CENTRE = 0.9
+TRANSISTOR_OPTIONS = "reltol=1e-5"
 # one level a period, each after one of the other sign, as a tone near half the sample rate steps
 STEPS = 12
 SPAN = 0.3
@@ -101,10 +102,10 @@ def inline(path, folder, defined, seen=()):
     return "\n".join(lines)
 
 
-def assemble(deck, folder, header, netlist, temperature=None):
+def assemble(deck, folder, header, netlist, temperature=None, options=None):
     """The deck as signoff runs one: its title, the corner's header, the cells, then its own lines.
 
-    A temperature given here follows the header's, and ngspice takes the last .temp.
+    A temperature or options given here follow the header's, and ngspice takes the last of each.
     """
     defined = subcircuits(Path(netlist).read_text())
     title, *_ = deck.read_text().splitlines()
@@ -112,15 +113,17 @@ def assemble(deck, folder, header, netlist, temperature=None):
     lines = [title, f".include {header}", f".include {netlist}"]
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
+    if options:
+        lines.append(f".option {options}")
     path = folder / deck.name
     path.write_text("\n".join([*lines, body]) + "\n")
     return path
 
 
-def simulate(deck, folder, header, netlist, minutes=30, temperature=None):
+def simulate(deck, folder, header, netlist, minutes=30, temperature=None, options=None):
     """Run one deck in its own folder, and raise on any error of ngspice."""
     folder.mkdir(parents=True, exist_ok=True)
-    path = assemble(deck, folder, header, netlist, temperature)
+    path = assemble(deck, folder, header, netlist, temperature, options)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
@@ -319,8 +322,10 @@ def fit(folder, header, netlist):
 
 
 def transistor_sfdr(folder, header, netlist):
+    # at the sign-off reltol of 1e-4 the simulator's own error lay 1.3 dB under the third harmonic at
+    # ss_cold, so the record that the model is held to is taken ten times tighter
     place = folder / "sfdr"
-    simulate(BENCHES / "sfdr.sp", place, header, netlist)
+    simulate(BENCHES / "sfdr.sp", place, header, netlist, options=TRANSISTOR_OPTIONS)
     return figures_of(spectrum.main(["sfdr", str(place / "sfdr.txt")]), ("sfdr_db",), place)["sfdr_db"]
 
 
