@@ -345,3 +345,17 @@ Supply coupling without mismatch
 --------------------------------
 
 The model's SUPPLY_GAIN, the .ac gain from vdd to the differential output in the hold operating point without mismatch, rose from -108.2 to -103.1 dB at tt. Without mismatch it comes only from the small differences between the two extracted halves. A copy of the noise testbench with the OTA's reset gate tied to vss gave the same 6.96e-6, and the CMFB's former 100 fF sense capacitors gave 6.28e-6, so most of the move follows the OTA's redrawn layout (revision c07c020, noise testbench at tt, 85 C and 1.8 V). The supply spur row, which carries mismatch, lies far above this coupling.
+
+Figures moved by the repaired hold loop
+---------------------------------------
+
+The whole sign-off run of revision b1858ae moved several figures by more than 3 dB or 10% from revision 1ad6927 (README, Results), each for a cause named here.
+
+- SFDR at ss_hot rose from 88.1 to 101.1 dB, and from 88.6 and 88.0 to 100.4 and 103.2 dB at the ends of the input common mode, because the boosted first-stage reset leaves 0.05% of the previous sample instead of 4.6% (First-stage reset without overdrive). The gain error at ss_hot went from -0.177 to -0.108% for the same cause, and the model fitted there follows it: RESET_TAU from 23.5 to 8.9 ns, the loop gain at zero output from 55.2 to 60.0 dB, and the model's 4096-point SFDR from 87.1 to 94.6 dB. RESET_TAU at tt went from 9.9 to 6.4 ns.
+- The output common mode at the sample fell from 8.5, 8.3, 13.8 and 5.9 mV to 2.2, 4.5, 3.7 and 1.1 mV at the four corners. The 400 fF sense capacitors took tt to 5.4 mV alone (revision 6a74590), and the boosted reset removes the extra second-stage current of each track, which had set the CMFB node's level (Output common mode away from vcm in a long hold).
+- The vcm current rose by about 1 µA at every corner, to 4.71 µA at ff_cold, from the charge that the OTA's reset booster draws from vcm.
+- model_agreement moved from 1.06 to 1.89 dB at ss_hot and from 0.61 to 0.14 dB at ff_cold. The transistor SFDR that the model is held to is now taken at reltol 1e-5 (README, Numerical floor), and at ss_hot both the transistors and the model moved with the reset.
+- SUPPLY_GAIN moved by 4 to 5 dB (Supply coupling without mismatch).
+- The settling at ss_hot grew from 43.5 to 48.1 ns (Settling at ss_hot slower with the reset boosted).
+- The supply spur at ff_cold, worst of five mismatch samples, read -89.0 dBFS against -84.6 dBFS. The reset booster's devices take draws of their own, so every sample differs from the previous run's, and the worst of five is a loose statistic: 20 samples at ff_cold gave -91.8 to -84.3 dBFS with a sigma of 1.96 dB (``signoff sim signoff/klaxon_hold.toml spur --corner ff_cold --samples 20``, revision b1858ae).
+- The offset, three sigma about the mean of five samples at tt, went from -6.7 to 5.5 mV to -3.4 to 2.8 mV for the same reason. 20 samples gave -4.7 to 4.0 mV, a sigma of 1.45 mV (``settling --corner tt --samples 20``, revision c07c020).
