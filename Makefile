@@ -23,8 +23,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout
-	signoff run signoff/sh_core.toml
-	signoff run signoff/klaxon_hold.toml
+	for config in sh_core ota flip_switches klaxon_hold; do signoff run signoff/$$config.toml || exit 1; done
 
 clean:
 	rm -rf build

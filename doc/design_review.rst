@@ -176,7 +176,7 @@ The first transistor-level circuit was read and simulated at single corners by t
      - A whole .ci/run took 11.6 minutes on 8 cores and 61.6 minutes on two (revision 3cd2441), and 81.6 minutes on two once the OTA and the flip switches were drawn (revision 1ad6927), because every finger of a drawn block was a device of its own in the extraction.
      - CI fails to land on a small machine
      - One step in ``make layout`` joins the identical parallel fingers of every drawn block's extraction into one device with m and mult equal (``python3 -m klaxon.join``), and signoff simulates that netlist through its ``extracted`` key. The drawn blocks' own testbenches are one operating point and one .ac at each corner, and the bootstrap fault is caught by the short stress testbench.
-     - ``make joincheck`` at tt with mismatch off: settling 37.035 ns joined and unjoined, spur -83.17 and -83.14 dBFS, SFDR 104.38 and 105.06 dB at the sign-off tolerances and 105.00 and 105.03 dB at reltol 1e-5 (design failures, Whole-IP testbenches slower on the drawn blocks). ``taskset -c 0-1 bash .ci/run`` on a clean clone of revision c07c020: TWO_CORE_MINUTES minutes in all (README, CPU time).
+     - ``make joincheck`` at tt with mismatch off: settling 37.035 ns joined and unjoined, spur -83.17 and -83.14 dBFS, SFDR 104.38 and 105.06 dB at the sign-off tolerances and 105.00 and 105.03 dB at reltol 1e-5 (design failures, Whole-IP testbenches slower on the drawn blocks). ``taskset -c 0-1 bash .ci/run`` on a clean clone of revision c07c020: 37.0 minutes in all, against 81.6 for revision 1ad6927 (README, CPU time).
    * - F9
      - The re-size for noise raised the OTA's first-stage outputs to 0.78 V at ss_hot, where the first-stage reset M12 (4/0.15, plain gate on p1e) had 19 mV of overdrive, and at most 12 mV at 1.98 V and 85 C. 4.6% of the previous sample stayed in the first stage when p1e fell, and the SFDR at ss_hot was 88.1 dB (revision 1ad6927).
      - loses 11 dB of SFDR

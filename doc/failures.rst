@@ -254,7 +254,7 @@ The output-short booster kept the 15 µm C3 of the summing-node reset line, thou
 Whole-IP testbenches slower on the drawn blocks
 -----------------------------------------------
 
-With the OTA and the flip switches extracted, the whole sign-off run of revision 279beab took about 165 CPU minutes against 126 with sh_core alone extracted, and the sfdr testbench at tt 4.3 minutes against 3.2 to 3.8. Every finger of the drawn blocks sits in its own ring, so the extraction lists each as a device of its own: 364 transistor lines in that run's netlist against 152 when the identical parallel fingers of the OTA and the flip switches are joined into one device with m. A copy of the sfdr deck of that run at tt with the fingers joined (identical nets, sizes and areas, so the join is exact for the models) ran in 2.2 minutes instead of 4.3 and gave 104.87 dB against 105.06 dB and the same output common mode. On two cores ``.ci/run`` of revision 2d425ce spent 75.8 minutes on the rows of klaxon_hold alone, over the 75-minute aim for the whole run, and the joined fingers are not yet the signed-off view.
+With the OTA and the flip switches extracted, the whole sign-off run of revision 279beab took about 165 CPU minutes against 126 with sh_core alone extracted, and the sfdr testbench at tt 4.3 minutes against 3.2 to 3.8. Every finger of the drawn blocks sits in its own ring, so the extraction lists each as a device of its own: 364 transistor lines in that run's netlist against 152 when the identical parallel fingers of the OTA and the flip switches are joined into one device with m. A copy of the sfdr deck of that run at tt with the fingers joined (identical nets, sizes and areas, so the join is exact for the models) ran in 2.2 minutes instead of 4.3 and gave 104.87 dB against 105.06 dB and the same output common mode. On two cores ``.ci/run`` of revision 2d425ce spent 75.8 minutes on the rows of klaxon_hold alone, over the 75-minute aim for the whole run, and the joined fingers were not yet the signed-off view.
 
 Every drawn block's extraction now goes through one step, ``make layout``, which writes Magic's extraction with ``signoff extract`` and joins identical parallel devices (same model, nets, width and length) into one device with m and mult equal (``python3 -m klaxon.join``), so the kit's mismatch sees the whole area. The joined netlist is what signoff simulates, through its ``extracted`` key. It keeps every wiring capacitor, and where the fingers' junction areas differ it gives each the mean, which keeps their sum. The OTA falls from 244 devices to 39 and the sfdr testbench at tt from 3.9 to 1.6 minutes. With mismatch off at tt (``make joincheck`` on revision d8a7af4, whose circuit is that of 1ad6927) the joined and Magic's own netlists give 37.035 ns of settling both, a spur of -83.17 and -83.14 dBFS, and 104.38 and 105.06 dB of SFDR. With reltol 1e-5 and half the time step the two SFDR figures are 105.00 and 105.03 dB, so the 0.7 dB at the sign-off tolerances is the simulator's own error. Over the five mismatch samples the joined netlist gives a spur of -83.27 to -82.48 dBFS (sigma 0.31 dB) against -83.29 to -82.90 dBFS (0.15 dB), and an offset of -1.98 to 2.86 mV (sigma 1.86 mV) against -3.27 to 2.33 mV (2.03 mV). A joined device takes one draw where its fingers took several, so the samples cannot agree one by one, and the spreads agree in size.
 
@@ -303,7 +303,7 @@ The booster was first placed under the sinks across the OTA's left risers, and L
 Gain at the passives crossings
 ------------------------------
 
-At ss, 1.62 V, -40 C with res and cap low the OTA's own gain row reads 65.7 dB at the top of the span, because vr's I·R term grows with the low resistors and leaves the input pair 0.16 V of drain headroom. The first-stage outputs cannot rise, since they sit one Vsg below vdd of the loads that the second stage mirrors. The attempts, each from the OTA testbench with the OTA extracted or from its schematic:
+At ss, 1.62 V, -40 C with res and cap low the OTA's own gain row read 65.7 dB at the top of the span (revision a2f224b), because vr's I·R term grows with the low resistors and leaves the input pair 0.16 V of drain headroom. The first-stage outputs cannot rise, since they sit one Vsg below vdd of the loads that the second stage mirrors. The attempts, each from the OTA testbench with the OTA extracted or from its schematic:
 
 .. list-table::
    :header-rows: 1
@@ -358,4 +358,4 @@ The whole sign-off run of revision b1858ae moved several figures by more than 3 
 - SUPPLY_GAIN moved by 4 to 5 dB (Supply coupling without mismatch).
 - The settling at ss_hot grew from 43.5 to 48.1 ns (Settling at ss_hot slower with the reset boosted).
 - The supply spur at ff_cold, worst of five mismatch samples, read -89.0 dBFS against -84.6 dBFS. The reset booster's devices take draws of their own, so every sample differs from the previous run's, and the worst of five is a loose statistic: 20 samples at ff_cold gave -91.8 to -84.3 dBFS with a sigma of 1.96 dB (``signoff sim signoff/klaxon_hold.toml spur --corner ff_cold --samples 20``, revision b1858ae).
-- The offset, three sigma about the mean of five samples at tt, went from -6.7 to 5.5 mV to -3.4 to 2.8 mV for the same reason. 20 samples gave -4.7 to 4.0 mV, a sigma of 1.45 mV (``settling --corner tt --samples 20``, revision c07c020).
+- The offset, three sigma about the mean of five samples at tt, went from -6.7 to 5.5 mV to -3.4 to 2.8 mV for the same reason. 20 samples gave -4.7 to 4.0 mV, a sigma of 1.45 mV (``settling --corner tt --samples 20``, revision b1858ae).

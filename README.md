@@ -166,24 +166,23 @@ Without noise the SFDR falls by 2 dB for each dB of level, as a third harmonic d
 
 ## CPU time
 
-The CPU time of each run was read from its run folder (the time from its deck to its last file) in the whole sign-off run of revision 279beab above, where every run had a core of its own on 8 cores. The four configurations take about 165 CPU minutes in all, and `time` gave 162 minutes of user time for the whole `.ci/run`, which took 31.2 minutes of wall time on 8 cores. Drawing the OTA and the flip switches made the whole-IP testbenches about 40% slower than with sh_core alone extracted (126 CPU minutes at revision 43014c8), because every finger of the drawn blocks is its own device in the extraction (208 transistors in the OTA's extraction, dummies included, against 13 in its schematic).
+`taskset -c 0-1 bash .ci/run` on a clean clone of revision b1858ae, pinned to two cores, took 37.0 minutes of wall time, with the 253 tests, every netlist and layout, and all four configurations with their planted faults. The CPU time of each run below was read from its run folder (the time from its deck to its last file). signoff ran two at a time on the two cores, so each had a core of its own. The testbenches take about 67 CPU minutes and the planted faults about 3. Before the fingers were joined, the same run took 81.6 minutes on two cores (revision 1ad6927), and the same testbenches about 118 CPU minutes.
 
 | Testbench | Runs in a whole sign-off | CPU minutes in all |
 |---|---|---|
-| sfdr (centre and both ends of the input common mode) | 12 | 58.8 |
-| spur (5 mismatch samples) | 20 | 42.4 |
-| model (block fits, transistor sfdr deck, model build and runs) | 4 | 29.5 |
-| planted faults of klaxon_hold (model refit at tt, startup) | 2 | about 14 |
-| settling (and 5 mismatch samples at tt) | 9 | 6.4 |
-| loop | 4 | 4.5 |
-| noise (both ends of the supply) | 8 | 3.5 |
-| core (sh_core alone) | 4 | 3.0 |
-| stress | 4 | 3.0 |
-| current | 4 | 1.2 |
-| OTA gain and flip switch resistance, with their layout fault | 8 | 0.4 |
-| startup | 4 | 0.3 |
-
-`taskset -c 0-1 bash .ci/run` on a clean clone of revision 2d425ce, pinned to two cores, spent 75.8 minutes of wall time on the rows of klaxon_hold alone (all 16 met), before its planted faults, the OTA and sh_core, so the whole run is over the 75 minutes that the project aims at, which signoff/pending records.
+| sfdr (centre and both ends of the input common mode) | 12 | 23.4 |
+| model (block fits, transistor sfdr deck at reltol 1e-5, model build and runs) | 4 | 17.8 |
+| spur (5 mismatch samples) | 20 | 15.9 |
+| settling (and 5 mismatch samples at tt) | 9 | 2.7 |
+| core (sh_core alone) | 4 | 2.6 |
+| planted faults of klaxon_hold (bootstrap plate, caught by the stress row at every corner, and startup) | 8 | 2.2 |
+| noise (both ends of the supply) | 8 | 1.4 |
+| loop | 4 | 1.2 |
+| stress | 4 | 1.1 |
+| current | 4 | 0.4 |
+| hold_cm | 4 | 0.4 |
+| OTA gain at eight corners and flip switch resistance | 12 | 0.5 |
+| startup | 4 | 0.1 |
 
 ## Ports
 
@@ -217,9 +216,9 @@ Run the tests of the measurement code, the model and its fit, the plots and the 
 make test
 ```
 
-`make signoff` runs the whole sign-off of both configurations and `.ci/run` runs everything that CI runs. The block testbenches take their corner from make's CORNER (tt, ss_cold, ss_hot, ff_cold and the crossings below): `make checks CORNER=ss_cold` runs each block's testbench, `make switches CORNER=ss_cold` prints each switch's resistance against its limit, `make cmrecovery CORNER=ss_cold` starts the whole IP from a 50 mV common-mode offset and from both rails, and `make crossings` runs the block testbenches at the four crossings. `make modelfit` runs the model testbench at tt, `make modelsweeps` the model's long records, `make sfdrfloor` the numerical floor of the sfdr testbench, and `make plots REVISION=... RUNS=...` draws the datasheet's curves from a whole sign-off run (`python3 -m klaxon.plots`).
+`make signoff` runs the whole sign-off of the four configurations and `.ci/run` runs everything that CI runs. The block testbenches take their corner from make's CORNER (tt, ss_cold, ss_hot, ff_cold and the crossings below): `make checks CORNER=ss_cold` runs each block's testbench, `make switches CORNER=ss_cold` prints each switch's resistance against its limit, `make cmrecovery CORNER=ss_cold` starts the whole IP from a 50 mV common-mode offset and from both rails, and `make crossings` runs the block testbenches at the four crossings. `make modelfit` runs the model testbench at tt, `make modelsweeps` the model's long records, `make sfdrfloor` the numerical floor of the sfdr testbench, `make joincheck` the joined extraction against Magic's own at tt, `make mimcheck` the noise and loop without the MIM plate overlap, `make resetgrid` the first-stage reset's overdrive over every process, passives, supply end and temperature end, and `make plots REVISION=... RUNS=...` draws the datasheet's curves from a whole sign-off run (`python3 -m klaxon.plots`).
 
-Four faults are planted by signoff in a copy of the project, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug. The bias start-up pull-up with its gate on vdd leaves the bias off, which the startup row catches at every corner. The bootstrap capacitor C3 of boot_switch with its bottom plate returned to the switch input instead of cbot leaves the switch's gate drive to follow the input: the model testbench refits the model at tt from the faulted block, its switch resistance runs from 0.4 to 17 kΩ, and the project's row model_sfdr_typical catches it (32.7 dB against 66 dB in the sign-off run of revision 43014c8). A unit capacitor of the core whose bottom plate is drawn on the far track lands on botn, which LVS of sh_core catches. In the OTA's layout the outermost A finger of the input pair and its centroid partner take each other's gate, which LVS of the OTA catches.
+Four faults are planted by signoff in a copy of the project, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug. The bias start-up pull-up with its gate on vdd leaves the bias off, which the startup row catches at every corner. The bootstrap capacitor C3 of boot_switch with its bottom plate returned to the switch input instead of cbot, patched in the schematic and in the drawn cell together (`make netlists layout`), leaves the switch's gate drive to follow the input and cbot to the small devices on it, so the flip switches' M9 and M5 see more than vdd. The stress row catches it on the faulted extraction at every corner (140.7 to 269.5 mV against 100 mV in the run of revision b1858ae). With the flip switches faulted too the hold no longer works, so the model testbench refuses to fit it, which signoff would count as no catch. A circuit fault in a drawn block always patches its schematic and its layout script together, and a layout fault rebuilds only the block's GDS, since the join step refuses an extraction that does not match. A unit capacitor of the core whose bottom plate is drawn on the far track lands on botn, which LVS of sh_core catches. In the OTA's layout the outermost A finger of the input pair and its centroid partner take each other's gate, which LVS of the OTA catches.
 
 ## Files
 
@@ -227,13 +226,13 @@ Four faults are planted by signoff in a copy of the project, each a patch under 
 |---|---|
 | xschem/ | leaf schematics and symbols (boot_switch, gate_booster, sample_caps, flip_switches, ota, cmfb, bias) |
 | spice/ | sh_core and klaxon_hold, the levels above the leaves |
-| layout/ | the Magic Tcl script that draws sh_core |
+| layout/ | the Magic Tcl scripts that draw sh_core, the OTA and the flip switches, and their shared procedures |
 | benches/ | one ngspice testbench per row group, shared clock, supply and start-up includes |
 | benches/cells/ | block testbenches, at the corner that make's CORNER names |
 | benches/checks/ | whole-IP runs outside signoff |
 | benches/model/ | the block testbenches of the model fit (input switch, hold transfer) |
 | model/ | the real-number SystemVerilog model and its Verilator harness |
-| klaxon/ | Python measurements run after the testbenches (SFDR, spur, settling, hold common mode, stress, noise, loop gain), the error budget, the model fit (fit), the model's runner (model) and the datasheet's curves (plots) |
-| signoff/ | the two configurations (klaxon_hold, the whole IP, and sh_core, the drawn core), the copies of the locked limits and the pending list |
+| klaxon/ | Python measurements run after the testbenches (SFDR, spur, settling, hold common mode, stress, noise, loop gain), the error budget, the finger join of the extractions (join), the model fit (fit), the model's runner (model) and the datasheet's curves (plots) |
+| signoff/ | the configurations (klaxon_hold, the whole IP, and sh_core, ota and flip_switches, the drawn blocks), the copies of the locked limits and the pending list |
 | tests/ | pytest files, tests/cases/ (inputs the project writes), tests/faults/ (planted faults) |
 | doc/ | datasheet and its curves, design review, design failures, crossings |

@@ -12,7 +12,7 @@ vinp --[input switch]-- botp --||-- topp --+--[two-stage Miller OTA]--+-- voutp 
       bias (nbias, vbcm, vr) and CMFB (voutp and voutn against vcm)
 ```
 
-The summing nodes are reset to vr, an internal level of 1.01 to 1.09 V that follows the input pair's headroom, and the outputs are shorted together while p1e is high. The sample is taken when p1e falls, 2 ns before the input switches open, so the switches' signal-dependent charge never reaches the summing nodes. The outputs are never tied to vcm, so vcm carries no DC current from the OTA.
+The summing nodes are reset to vr, an internal level of 0.985 to 1.056 V that follows the input pair's headroom, and the outputs are shorted together while p1e is high. The sample is taken when p1e falls, 2 ns before the input switches open, so the switches' signal-dependent charge never reaches the summing nodes. The outputs are never tied to vcm, so vcm carries no DC current from the OTA.
 
 ## Features
 
@@ -22,7 +22,7 @@ The summing nodes are reset to vr, an internal level of 1.01 to 1.09 V that foll
 - two-stage Miller OTA with a switched-capacitor CMFB and its own reference level vr
 - beta-multiplier bias with start-up, up within 1 µs of the end of a 1 µs supply ramp
 - drawn core (input switches and sampling capacitors) of 22,434 µm², capacitors in a 2 by 4 common-centroid array with dummies
-- drawn OTA of 37,860 µm², input pair in a common centroid with dummies, and drawn flip switches of 14,890 µm²
+- drawn OTA of 48,229 µm², input pair in a common centroid, every ring tied to its rail and every matched row ended with dummies, and drawn flip switches of 14,890 µm²
 
 ## Ports
 
@@ -60,7 +60,7 @@ The sample is taken on the fall of p1e. The converter must take the output at 19
 | Input common mode | 0.85 | 0.9 | 0.95 | V |
 | Load per output | | 2 | | pF |
 
-vcm carries the switched charge of the summing-node switches, the gate boosters and the CMFB capacitors, so it must be driven from at most 1 kΩ with at least 10 pF to vss.
+vcm carries the switched charge of the four gate boosters that ride on it (the output short, the two CMFB lines and the OTA's first-stage reset) and of the CMFB capacitors, so it must be driven from at most 1 kΩ with at least 10 pF to vss.
 
 Every figure below is given at four corners. The resistor and capacitor corners move with the transistors.
 
@@ -73,32 +73,35 @@ Every figure below is given at four corners. The resistor and capacitor corners 
 
 ## Characteristics
 
-Min, Typ and Max are taken over the four corners, and Typ is the tt corner. The View column says what was simulated: extracted means that the core (input switches and sampling capacitors), the OTA and the flip switches are the capacitance-only Magic extractions of their layouts and the CMFB and the bias are their schematics with estimated wire loads, and schematic means that every cell is its schematic. The Run column gives the revision and the testbench of the sign-off run. The input tone is coherent at bin 61 of 128 (2.383 MHz) and the input common mode is 0.9 V unless the conditions say otherwise.
+Min, Typ and Max are taken over the four corners, and Typ is the tt corner. The View column says what was simulated: extracted means that the core (input switches and sampling capacitors), the OTA and the flip switches are the capacitance-only Magic extractions of their layouts with identical parallel fingers joined, and the CMFB and the bias are their schematics with estimated wire loads, and schematic means that every cell is its schematic. The Run column gives the revision and the testbench of the sign-off run. The input tone is coherent at bin 61 of 128 (2.383 MHz) and the input common mode is 0.9 V unless the conditions say otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| SFDR | 1.2 Vpp differential | 88.1 | 105.1 | 108.9 | dB | ≥ 66 | extracted | 279beab, sfdr |
-| SFDR | input common mode 0.85 V | 88.6 | 104.9 | 108.8 | dB | ≥ 66 | extracted | 279beab, sfdr |
-| SFDR | input common mode 0.95 V | 88.0 | 104.2 | 108.6 | dB | ≥ 66 | extracted | 279beab, sfdr |
-| Settling time | full-scale hold, to ± 0.6 mV (0.05% of full scale), input common mode 0.85 V and 0.95 V | 35.0 | 37.0 | 56.4 | ns | ≤ 80 | extracted | 279beab, settling |
-| Supply spur | 50 mVpp ripple at 1.1 MHz on vdd, worst of 5 mismatch samples | -84.6 | -82.9 | -74.7 | dBFS | ≤ -60 | extracted | 279beab, spur |
-| Sampled output noise | differential, rms, at 85 C, vdd 1.62 V and 1.98 V, an estimate from .noise | 116.1 | 123.9 | 131.7 | µV | ≤ 150 | extracted | 279beab, noise |
-| Supply current | average at 5 MS/s, tt only | | 0.889 | | mA | ≤ 1.1 at tt | extracted | 279beab, current |
-| vcm current | average, vcm from 1 kΩ with 10 pF to vss | 2.7 | 3.2 | 3.5 | µA | ≤ 5 | extracted | 279beab, current |
-| Output common mode | at the sample, against vcm, full-scale tone | 5.9 | 8.5 | 13.8 | mV | ≤ 30 | extracted | 279beab, sfdr |
-| Phase margin, hold loop | by loop-breaking | 70.4 | 73.9 | 80.3 | degrees | ≥ 55 | extracted | 279beab, loop |
-| Phase margin, common-mode loop | by loop-breaking, in hold | 87.8 | 89.8 | 91.9 | degrees | ≥ 55 | extracted | 279beab, loop |
-| Bootstrap stress | peak \|vgs\|, \|vgd\| or \|vds\| above vdd, 1 ns edges, from an all-zero start | 11.4 | 15.7 | 86.9 | mV | ≤ 100 | extracted | 279beab, stress |
-| Bias current | after a supply ramp of 1 µs and of 100 µs | 8.5 | 12.0 | 12.8 | µA | 3 to 30 | schematic | 279beab, startup |
-| Bias start-up time | from the end of a 1 µs supply ramp to 90% of the final bias current | 0.08 | 0.17 | 0.52 | µs | ≤ 1 | schematic | 279beab, startup |
-| Offset | differential, untrimmed, 3 sigma about the mean of 5 mismatch samples, tt only | -6.7 | | 5.5 | mV | reported | extracted | 279beab, settling |
-| Gain error | against unity, untrimmed | -0.177 | -0.110 | -0.110 | % | reported | extracted | 279beab, settling |
-| Core SFDR | sample across each sampling capacitor of the core alone, 1.2 Vpp differential | 72.5 | 72.5 | 76.8 | dB | ≥ 66 | extracted | 279beab, core |
-| OTA open-loop gain | differential, 1 kHz, inputs at vr - 90 mV and vr + 90 mV, the lesser | 68.9 | 71.8 | 72.0 | dB | ≥ 66 | extracted | 279beab, gain |
-| Flip switch on-resistance | in hold, outputs at vcm - 0.3 V and vcm + 0.3 V, the greater | 41.0 | 80.7 | 126.9 | Ω | ≤ 200 | extracted | 279beab, flip |
-| Core area | drawn core | | 22,434 | | µm² | | layout | 279beab, make layout |
-| OTA area | | | 37,860 | | µm² | | layout | 279beab, make layout |
-| Flip switches area | | | 14,890 | | µm² | | layout | 279beab, make layout |
+| SFDR | 1.2 Vpp differential | 101.1 | 105.6 | 108.7 | dB | ≥ 66 | extracted | b1858ae, sfdr |
+| SFDR | input common mode 0.85 V | 100.4 | 105.4 | 108.3 | dB | ≥ 66 | extracted | b1858ae, sfdr |
+| SFDR | input common mode 0.95 V | 103.2 | 105.4 | 108.3 | dB | ≥ 66 | extracted | b1858ae, sfdr |
+| Settling time | full-scale hold, to ± 0.6 mV (0.05% of full scale), input common mode 0.85 V and 0.95 V | 33.7 | 34.1 | 52.5 | ns | ≤ 80 | extracted | b1858ae, settling |
+| Supply spur | 50 mVpp ripple at 1.1 MHz on vdd, worst of 5 mismatch samples | -89.0 | -83.4 | -74.3 | dBFS | ≤ -60 | extracted | b1858ae, spur |
+| Sampled output noise | differential, rms, at 85 C, vdd 1.62 V and 1.98 V, an estimate from .noise | 114.7 | 122.6 | 130.4 | µV | ≤ 150 | extracted | b1858ae, noise |
+| Supply current | average at 5 MS/s, tt only | | 0.872 | | mA | ≤ 1.1 at tt | extracted | b1858ae, current |
+| vcm current | average, vcm from 1 kΩ with 10 pF to vss | 3.55 | 4.24 | 4.71 | µA | ≤ 5 | extracted | b1858ae, current |
+| Output common mode | at the sample, against vcm, full-scale tone | 1.1 | 2.2 | 4.5 | mV | ≤ 30 | extracted | b1858ae, sfdr |
+| Output common mode in a long hold | against vcm at the end of a 1.1 µs hold of a full-scale sample, magnitude | 0.2 | 1.6 | 6.3 | mV | ≤ 30 | extracted | b1858ae, hold_cm |
+| First-stage reset | first-stage difference left when p1e falls, share of the previous held sample | 0.010 | 0.022 | 0.049 | % | ≤ 0.5 | extracted | b1858ae, sfdr |
+| Phase margin, hold loop | by loop-breaking | 69.5 | 73.1 | 79.6 | degrees | ≥ 55 | extracted | b1858ae, loop |
+| Phase margin, common-mode loop | by loop-breaking, in hold | 86.3 | 89.1 | 91.5 | degrees | ≥ 55 | extracted | b1858ae, loop |
+| Bootstrap stress | peak \|vgs\|, \|vgd\| or \|vds\| above vdd, 1 ns edges, from an all-zero start | 12.0 | 16.2 | 84.2 | mV | ≤ 100 | extracted | b1858ae, stress |
+| Bias current | after a supply ramp of 1 µs and of 100 µs | 8.5 | 12.0 | 12.8 | µA | 3 to 30 | schematic | b1858ae, startup |
+| Bias start-up time | from the end of a 1 µs supply ramp to 90% of the final bias current | 0.08 | 0.17 | 0.52 | µs | ≤ 1 | schematic | b1858ae, startup |
+| Offset | differential, untrimmed, 3 sigma about the mean of 5 mismatch samples, tt only | -3.4 | | 2.8 | mV | reported | extracted | b1858ae, settling |
+| Gain error | against unity, untrimmed | -0.126 | -0.109 | -0.108 | % | reported | extracted | b1858ae, settling |
+| Core SFDR | sample across each sampling capacitor of the core alone, 1.2 Vpp differential | 72.2 | 72.2 | 76.2 | dB | ≥ 66 | extracted | b1858ae, core |
+| OTA open-loop gain | differential, 1 kHz, inputs at vr - 90 mV and vr + 90 mV, the lesser | 69.8 | 72.1 | 72.1 | dB | ≥ 66 | extracted | b1858ae, gain |
+| OTA open-loop gain | as above, at 1.62 V and -40 C or 85 C, ss with low passives and ff with high passives | 67.6 | | 68.3 | dB | ≥ 66 | extracted | b1858ae, gain |
+| Flip switch on-resistance | in hold, outputs at vcm - 0.3 V and vcm + 0.3 V, the greater | 41.0 | 80.7 | 127.0 | Ω | ≤ 200 | extracted | b1858ae, flip |
+| Core area | drawn core | | 22,434 | | µm² | | layout | b1858ae, make layout |
+| OTA area | | | 48,229 | | µm² | | layout | b1858ae, make layout |
+| Flip switches area | | | 14,890 | | µm² | | layout | b1858ae, make layout |
 
 ### Model
 
@@ -106,10 +109,10 @@ The real-number SystemVerilog model in model/ is fitted at each corner from bloc
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| Model against transistor SFDR | bin 61 of 128, magnitude of the difference | 0.61 | 1.07 | 1.81 | dB | ≤ 3 | model and extracted | 279beab, model |
-| Model SFDR | 4096 points, bin 1951, with noise | 87.1 | 94.1 | 94.5 | dB | ≥ 72 at tt, stretch | model | 279beab, model |
-| Model SNDR | 4096 points, bin 1951, with noise | 70.2 | 70.7 | 71.1 | dB | | model | 279beab, model |
-| Model ENOB | 4096 points, bin 1951, with noise | 11.36 | 11.45 | 11.53 | bits | | model | 279beab, model |
+| Model against transistor SFDR | bin 61 of 128, magnitude of the difference, transistors at reltol 1e-5 | 0.14 | 1.18 | 1.98 | dB | ≤ 3 | model and extracted | b1858ae, model |
+| Model SFDR | 4096 points, bin 1951, with noise | 93.6 | 94.2 | 94.6 | dB | ≥ 72 at tt, stretch | model | b1858ae, model |
+| Model SNDR | 4096 points, bin 1951, with noise | 70.2 | 70.8 | 71.2 | dB | | model | b1858ae, model |
+| Model ENOB | 4096 points, bin 1951, with noise | 11.38 | 11.46 | 11.54 | bits | | model | b1858ae, model |
 
 SFDR, SNDR and ENOB against input level and against input frequency at tt, 4096 points, from the model fitted at tt in the run of revision 43014c8 (`make modelsweeps`):
 
@@ -145,28 +148,28 @@ The noise testbench runs at 85 C and at both ends of the supply range at every c
 
 ![Output spectrum](spectrum.png)
 
-Output spectrum at tt from the transistors (128 points) and the model (4096 points), drawn by `python3 -m klaxon.plots` from the sfdr and model runs of revision 279beab.
+Output spectrum at tt from the transistors (128 points) and the model (4096 points), drawn by `python3 -m klaxon.plots` from the sfdr and model runs of revision b1858ae.
 
 ![Settling](settling.png)
 
-Slowest full-scale hold edge at tt with the ± 0.6 mV band, drawn by `python3 -m klaxon.plots` from the settling run of revision 279beab.
+Slowest full-scale hold edge at tt with the ± 0.6 mV band, drawn by `python3 -m klaxon.plots` from the settling run of revision b1858ae.
 
 ![Switch resistance](switch_resistance.png)
 
-On-resistance of the input switches against input voltage at the four corners, drawn by `python3 -m klaxon.plots` from the model runs of revision 279beab, with the resistance from one boot_switch's schematic, which both sides take, so one line is drawn a corner.
+On-resistance of the input switches against input voltage at the four corners, drawn by `python3 -m klaxon.plots` from the model runs of revision b1858ae, with the resistance from one boot_switch's schematic, which both sides take, so one line is drawn a corner.
 
 ![Bootstrap stress](stress.png)
 
-Peak stress above vdd of the 40 most stressed devices of the input switches and the flip switches at the four corners, drawn by `python3 -m klaxon.plots` from the stress runs of revision 279beab. The flip switches' devices set the row's figure at ss_cold. The bootstrap stress row also covers the CMFB's gate boosters.
+Peak stress above vdd of the 40 most stressed devices of the input switches and the flip switches at the four corners, drawn by `python3 -m klaxon.plots` from the stress runs of revision b1858ae. The flip switches' devices set the row's figure at ss_cold and ss_hot. The bootstrap stress row also covers the gate boosters of the CMFB and of the OTA's first-stage reset, which are not drawn here, and the reset booster's M7 sets the row's figure at tt and ff_cold (16.2 and 12.0 mV).
 
 ![Core layout](sh_core_layout.png)
 
-Layout of the drawn core, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision 279beab.
+Layout of the drawn core, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision b1858ae.
 
 ![OTA layout](ota_layout.png)
 
-Layout of the drawn OTA, with the input pair as a common centroid in the middle of the rows of fingers and the Miller capacitors, Rz, the sense resistors and the output loads mirrored on either side, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision 279beab.
+Layout of the drawn OTA, with the input pair as a common centroid in the middle of the rows of fingers and the Miller capacitors, Rz, the sense resistors and the output loads mirrored on either side, the first-stage reset's gate booster under the sinks, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision b1858ae.
 
 ![Flip switches layout](flip_switches_layout.png)
 
-Layout of the drawn flip switches, with the gate boosters, the summing-node resets and the output short above a bus channel and the two flip switches mirrored below it, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision 279beab.
+Layout of the drawn flip switches, with the gate boosters, the summing-node resets and the output short above a bus channel and the two flip switches mirrored below it, drawn by `python3 -m klaxon.plots` from the GDS that `make layout` writes at revision b1858ae.
