@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Rows F2 to F8 come from a later review of the circuit with the hold loop still undrawn, and each names its own run. Rows F9 to F14 come from the review of the drawn hold loop and name their own runs, most of them the whole sign-off run of revision c07c020 on a clean clone (``taskset -c 0-1 bash .ci/run``), in which sh_core, the OTA and the flip switches are simulated from their joined extractions. Unless a row names another run, every figure comes from the whole sign-off run of revision fd53942 (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Rows F2 to F8 come from a later review of the circuit with the hold loop still undrawn, and each names its own run. Rows F9 to F14 come from the review of the drawn hold loop and F20 from the review of the work plan that followed it, and they name their own runs, most of them the whole sign-off run of revision c07c020 on a clean clone (``taskset -c 0-1 bash .ci/run``), in which sh_core, the OTA and the flip switches are simulated from their joined extractions. Unless a row names another run, every figure comes from the whole sign-off run of revision fd53942 (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,8 @@ The first transistor-level circuit was read and simulated at single corners by t
      - substrate pickup and edge mismatch in the most sensitive devices
      - Every ring of the OTA is tied with contacts to its rail, and every matched row ends with dummies.
      - ``signoff run signoff/ota.toml``: DRC (Magic and KLayout) clean, LVS match, open_loop_gain met at all eight corners, the planted pair fault caught by LVS.
+   * - F20
+     - A planted circuit fault that patches a drawn block's schematic alone leaves the extraction that the rows simulate unchanged, so it is either not seen or breaks the extraction's match.
+     - a fault that no longer earns its catch
+     - The bootstrap plate fault patches boot_switch's schematic and its drawn cell together and is rebuilt with ``make netlists layout``. Layout faults rebuild only their block's GDS, because the join step refuses an extraction that does not match. The start-up fault patches the bias schematic, which is not drawn yet.
+     - Whole sign-off run of revision b1858ae: the bootstrap plate fault fails bootstrap_stress at every corner (140.7 to 269.5 mV against 100 mV), the start-up fault fails startup at every corner, and LVS catches the core's unit on the far track and the OTA's swapped pair fingers.
