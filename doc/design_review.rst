@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Rows F2 to F8 come from a later review of the circuit with the hold loop still undrawn, and each names its own run. Rows F9 to F14 come from the review of the drawn hold loop and F20 from the review of the work plan that followed it, and they name their own runs, most of them the whole sign-off run of revision c07c020 on a clean clone (``taskset -c 0-1 bash .ci/run``), in which sh_core, the OTA and the flip switches are simulated from their joined extractions. Unless a row names another run, every figure comes from the whole sign-off run of revision fd53942 (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, and the plan carries its fix. A second reading of the plan and the specification raised two more cases (V1 and V2), which were checked against the first transistor-level circuit. The last column names the run that covers each case and its result. Rows F2 to F8 come from a later review of the circuit with the hold loop still undrawn, and each names its own run. Rows F9 to F14 come from the review of the drawn hold loop and F20 from the review of the work plan that followed it, and they name their own runs, most of them the whole sign-off run of revision b1858ae on a clean clone (``taskset -c 0-1 bash .ci/run``), in which sh_core, the OTA and the flip switches are simulated from their joined extractions. Unless a row names another run, every figure comes from the whole sign-off run of revision fd53942 (``signoff run signoff/klaxon_hold.toml``), in which sh_core is simulated from its extraction and every other cell from its schematic with estimated wire loads. Block figures come from the make target named, on schematics.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ The first transistor-level circuit was read and simulated at single corners by t
      - A whole .ci/run took 11.6 minutes on 8 cores and 61.6 minutes on two (revision 3cd2441), and 81.6 minutes on two once the OTA and the flip switches were drawn (revision 1ad6927), because every finger of a drawn block was a device of its own in the extraction.
      - CI fails to land on a small machine
      - One step in ``make layout`` joins the identical parallel fingers of every drawn block's extraction into one device with m and mult equal (``python3 -m klaxon.join``), and signoff simulates that netlist through its ``extracted`` key. The drawn blocks' own testbenches are one operating point and one .ac at each corner, and the bootstrap fault is caught by the short stress testbench.
-     - ``make joincheck`` at tt with mismatch off: settling 37.035 ns joined and unjoined, spur -83.17 and -83.14 dBFS, SFDR 104.38 and 105.06 dB at the sign-off tolerances and 105.00 and 105.03 dB at reltol 1e-5 (design failures, Whole-IP testbenches slower on the drawn blocks). ``taskset -c 0-1 bash .ci/run`` on a clean clone of revision c07c020: 37.0 minutes in all, against 81.6 for revision 1ad6927 (README, CPU time).
+     - ``make joincheck`` at tt with mismatch off: settling 37.035 ns joined and unjoined, spur -83.17 and -83.14 dBFS, SFDR 104.38 and 105.06 dB at the sign-off tolerances and 105.00 and 105.03 dB at reltol 1e-5 (design failures, Whole-IP testbenches slower on the drawn blocks). ``taskset -c 0-1 bash .ci/run`` on a clean clone of revision b1858ae: 37.0 minutes in all, against 81.6 for revision 1ad6927 (README, CPU time).
    * - F9
      - The re-size for noise raised the OTA's first-stage outputs to 0.78 V at ss_hot, where the first-stage reset M12 (4/0.15, plain gate on p1e) had 19 mV of overdrive, and at most 12 mV at 1.98 V and 85 C. 4.6% of the previous sample stayed in the first stage when p1e fell, and the SFDR at ss_hot was 88.1 dB (revision 1ad6927).
      - loses 11 dB of SFDR
