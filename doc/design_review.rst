@@ -181,7 +181,7 @@ The first transistor-level circuit was read and simulated at single corners by t
      - The re-size for noise raised the OTA's first-stage outputs to 0.78 V at ss_hot, where the first-stage reset M12 (4/0.15, plain gate on p1e) had 19 mV of overdrive, and at most 12 mV at 1.98 V and 85 C. 4.6% of the previous sample stayed in the first stage when p1e fell, and the SFDR at ss_hot was 88.1 dB (revision 1ad6927).
      - loses 11 dB of SFDR
      - M12 takes its gate from a gate booster of the OTA's own riding on vcm (C3 10.5 µm), drawn under the sinks in layout/ota.tcl. The design failure note that called a plain gate enough and the README's account of the memory are corrected.
-     - ``make resetgrid RESET_VIEW=extracted`` over every process, passives, supply end and temperature end: overdrive 291 to 691 mV, 131 to 602 Ω, gate at most 1.573 V above the first stage at 1.62 V. The project's own row first_stage_reset, the first-stage difference left when p1e falls as a share of the previous held sample, at most 0.5%: 0.022, 0.015, 0.049 and 0.010% at tt, ss_cold, ss_hot and ff_cold (4.59% at ss_hot before). SFDR at ss_hot 88.1 dB before and 101.1 dB after.
+     - ``make resetgrid RESET_VIEW=extracted`` over every process, passives, supply end and temperature end (revision c72addc): overdrive 291 to 691 mV, 131 to 602 Ω, gate at most 1.573 V above the first stage at 1.62 V. The project's own row first_stage_reset, the first-stage difference left when p1e falls as a share of the previous held sample, at most 0.5%: 0.022, 0.015, 0.049 and 0.010% at tt, ss_cold, ss_hot and ff_cold (4.59% at ss_hot before). SFDR at ss_hot 88.1 dB before and 101.1 dB after.
    * - F10
      - The OTA's own gain row was not run at the crossings: 65.70 dB at ss, 1.62 V, -40 C with res and cap low, inputs at vr + 90 mV, where the input pair had 0.16 V of drain headroom.
      - the project's own row misses inside the specified range

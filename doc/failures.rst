@@ -288,12 +288,12 @@ The ideal first-stage reset also takes the figure from -14.0 to -2.4 mV at tt an
 First-stage reset without overdrive
 -----------------------------------
 
-The first-stage outputs sit one load Vsg below vdd, from 0.53 V at ss, 1.62 V and -40 C to 1.20 V at ff, 1.98 V and 85 C, so the reset's plain gate on p1e had 19 mV of overdrive over its body-raised threshold at ss_hot and at most 12 mV at 1.98 V and 85 C at any process (a twin of M12 at the OTA testbench's operating point, schematic of revision 6f60b8c). At ss_hot 4.6% of the previous sample stayed in the first stage when p1e fell, and the SFDR was 88.1 dB. A wider M12 lowers its resistance but not its overdrive, a body tied to the source in its own well still left 127 to 181 mV at 85 C, and a lower first-stage level would take the input pair's headroom. M12 now has a gate_booster of its own on vcm (C3 10.5 µm). Drawn and extracted, its overdrive is 291 to 691 mV and its gate stays 1.57 V or less above the first stage over every process, passives, supply end and temperature end (``make resetgrid RESET_VIEW=extracted``). The share left at ss_hot is 0.05% and the SFDR 98.6 dB. The booster draws about 1.2 µA from vcm, which raises the vcm current at ff_cold from 3.5 to 4.7 µA against 5 µA.
+The first-stage outputs sit one load Vsg below vdd, from 0.53 V at ss, 1.62 V and -40 C to 1.20 V at ff, 1.98 V and 85 C, so the reset's plain gate on p1e had 19 mV of overdrive over its body-raised threshold at ss_hot and at most 12 mV at 1.98 V and 85 C at any process (a twin of M12 at the OTA testbench's operating point, schematic of revision 6f60b8c). At ss_hot 4.6% of the previous sample stayed in the first stage when p1e fell, and the SFDR was 88.1 dB. A wider M12 lowers its resistance but not its overdrive, a body tied to the source in its own well still left 127 to 181 mV at 85 C, and a lower first-stage level would take the input pair's headroom. M12 now has a gate_booster of its own on vcm (C3 10.5 µm). Drawn and extracted, its overdrive is 291 to 691 mV and its gate stays 1.57 V or less above the first stage over every process, passives, supply end and temperature end (``make resetgrid RESET_VIEW=extracted``, revision c72addc). In the sfdr testbench at ss_hot the share left is 0.05% and the SFDR 98.6 dB (revision a2f224b), and 101.1 dB with the shorter vr resistor of revision b1858ae. The booster draws about 1.2 µA from vcm, which raises the vcm current at ff_cold from 3.5 to 4.71 µA against 5 µA (current testbench, revision b1858ae).
 
 Reset booster weaker once drawn
 -------------------------------
 
-With a 9.5 µm C3 the schematic gave k of 0.70 to 0.77, but the drawn gate line carries 17 fF of wiring against the 10 fF estimate, and k fell to 0.64 with the MIM low. The overdrive at tt, 1.98 V and 85 C was 192 mV. C3 is now 10.5 µm, and k is 0.69 to 0.76 in the extraction. The line first ran beside nbias in the tail row's channel (1.4 fF), so a vss track now lies between them (0.1 fF).
+With a 9.5 µm C3 the schematic gave k of 0.70 to 0.77, but the drawn gate line carries 17 fF of wiring against the 10 fF estimate, and k fell to 0.64 with the MIM low. The overdrive at tt, 1.98 V and 85 C was 192 mV. C3 is now 10.5 µm, and k is 0.69 to 0.76 in the extraction. The line first ran beside nbias in the tail row's channel (1.4 fF), so a vss track now lies between them (0.1 fF). These figures come from the OTA's reset testbench (benches/cells/ota_reset.sp) run while the booster was being drawn, before revision a2f224b, and those runs were not kept. The drawn booster's k in revision c72addc is 0.685 to 0.765 (``make resetgrid RESET_VIEW=extracted``).
 
 Reset booster across the supply risers
 --------------------------------------
@@ -303,7 +303,7 @@ The booster was first placed under the sinks across the OTA's left risers, and L
 Gain at the passives crossings
 ------------------------------
 
-At ss, 1.62 V, -40 C with res and cap low the OTA's own gain row read 65.7 dB at the top of the span (revision a2f224b), because vr's I·R term grows with the low resistors and leaves the input pair 0.16 V of drain headroom. The first-stage outputs cannot rise, since they sit one Vsg below vdd of the loads that the second stage mirrors. The attempts, each from the OTA testbench with the OTA extracted or from its schematic:
+At ss, 1.62 V, -40 C with res and cap low the OTA's own gain row read 65.7 dB at the top of the span (revision a2f224b), because vr's I·R term grows with the low resistors and leaves the input pair 0.16 V of drain headroom. The first-stage outputs cannot rise, since they sit one Vsg below vdd of the loads that the second stage mirrors. The attempts, each from the OTA testbench with the OTA extracted or from its schematic, were run on the OTA of revision a2f224b while the fix was sought, and their runs were not kept:
 
 .. list-table::
    :header-rows: 1

@@ -232,7 +232,7 @@ Four faults are planted by signoff in a copy of the project, each a patch under 
 | benches/checks/ | whole-IP runs outside signoff |
 | benches/model/ | the block testbenches of the model fit (input switch, hold transfer) |
 | model/ | the real-number SystemVerilog model and its Verilator harness |
-| klaxon/ | Python measurements run after the testbenches (SFDR, spur, settling, hold common mode, stress, noise, loop gain), the error budget, the finger join of the extractions (join), the model fit (fit), the model's runner (model) and the datasheet's curves (plots) |
+| klaxon/ | Python measurements run after the testbenches (SFDR, first-stage reset, spur, settling, hold common mode, flip switch resistance, stress, noise, loop gain), the error budget, the finger join of the extractions (join), the model fit (fit), the model's runner (model) and the datasheet's curves (plots) |
 | signoff/ | the configurations (klaxon_hold, the whole IP, and sh_core, ota and flip_switches, the drawn blocks), the copies of the locked limits and the pending list |
 | tests/ | pytest files, tests/cases/ (inputs the project writes), tests/faults/ (planted faults) |
 | doc/ | datasheet and its curves, design review, design failures, crossings |
